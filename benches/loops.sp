@@ -28,16 +28,16 @@ vdm_n   dm_drive_n 0 dc 0 ac -0.5
 xdm       vdd 0 pd range dm_p dm_n dm_clk_p dm_clk_n  daubar
 rdm0      dm_p dm_static 0.5
 cdm0      dm_static dm_n 1.0p
-cdm_gp    xdm.g_p dm_sense_p 1
+cdm_gp    xdm.xcore.g_p dm_sense_p 1
 vdm_sense dm_sense_p dm_drive_p 0
-cdm_gn    xdm.g_n dm_drive_n 1
+cdm_gn    xdm.xcore.g_n dm_drive_n 1
 cdm_clk_p dm_clk_p 0 50f
 cdm_clk_n dm_clk_n 0 50f
 
 xdms       vdd 0 pd range dms_p dms_n dms_clk_p dms_clk_n  daubar
-cdms_gp    xdms.g_p dms_sense_p 1
+cdms_gp    xdms.xcore.g_p dms_sense_p 1
 vdms_sense dms_sense_p dm_drive_p 0
-cdms_gn    xdms.g_n dm_drive_n 1
+cdms_gn    xdms.xcore.g_n dm_drive_n 1
 cdms_hp    dms_p 0 1
 cdms_hn    dms_n 0 1
 cdms_clk_p dms_clk_p 0 50f
@@ -51,16 +51,16 @@ vcm_d     cm_drive 0 dc 0 ac 0.5
 xcm       vdd 0 pd range cm_p cm_n cm_clk_p cm_clk_n  daubar
 rcm0      cm_p cm_static 0.5
 ccm0      cm_static cm_n 1.0p
-ccm_gp    xcm.g_p cm_sense_p 1
+ccm_gp    xcm.xcore.g_p cm_sense_p 1
 vcm_sense cm_sense_p cm_drive 0
-ccm_gn    xcm.g_n cm_drive 1
+ccm_gn    xcm.xcore.g_n cm_drive 1
 ccm_clk_p cm_clk_p 0 50f
 ccm_clk_n cm_clk_n 0 50f
 
 xcms       vdd 0 pd range cms_p cms_n cms_clk_p cms_clk_n  daubar
-ccms_gp    xcms.g_p cms_sense_p 1
+ccms_gp    xcms.xcore.g_p cms_sense_p 1
 vcms_sense cms_sense_p cm_drive 0
-ccms_gn    xcms.g_n cm_drive 1
+ccms_gn    xcms.xcore.g_n cm_drive 1
 ccms_hp    cms_p 0 1
 ccms_hn    cms_n 0 1
 ccms_clk_p cms_clk_p 0 50f
@@ -78,7 +78,7 @@ vst_d     st_drive 0 dc 0 ac 1
 xst1      vdd 0 pd range st1_p st1_n st1_clk_p st1_clk_n  daubar
 cst1_hp  st1_p 0 1
 cst1_hn  st1_n 0 1
-cst1_in   xst1.xbuf_p.stage1_in st1_sense 1
+cst1_in   xst1.xcore.xbuf_p.stage1_in st1_sense 1
 vst1_sns  st1_sense st_drive 0
 cst1_clkp st1_clk_p 0 50f
 cst1_clkn st1_clk_n 0 50f
@@ -86,16 +86,16 @@ cst1_clkn st1_clk_n 0 50f
 xst1s     vdd 0 pd range st1s_p st1s_n st1s_clk_p st1s_clk_n  daubar
 cst1s_hp  st1s_p 0 1
 cst1s_hn  st1s_n 0 1
-cst1s_in  xst1s.xbuf_p.stage1_in st1s_sense 1
+cst1s_in  xst1s.xcore.xbuf_p.stage1_in st1s_sense 1
 vst1s_sns st1s_sense st_drive 0
-cst1s_out xst1s.xbuf_p.stage1_out 0 1
+cst1s_out xst1s.xcore.xbuf_p.stage1_out 0 1
 cst1s_clkp st1s_clk_p 0 50f
 cst1s_clkn st1s_clk_n 0 50f
 
 xst2      vdd 0 pd range st2_p st2_n st2_clk_p st2_clk_n  daubar
 cst2_hp  st2_p 0 1
 cst2_hn  st2_n 0 1
-cst2_in   xst2.xbuf_p.stage2_in st2_sense 1
+cst2_in   xst2.xcore.xbuf_p.stage2_in st2_sense 1
 vst2_sns  st2_sense st_drive 0
 cst2_clkp st2_clk_p 0 50f
 cst2_clkn st2_clk_n 0 50f
@@ -103,9 +103,9 @@ cst2_clkn st2_clk_n 0 50f
 xst2s     vdd 0 pd range st2s_p st2s_n st2s_clk_p st2s_clk_n  daubar
 cst2s_hp  st2s_p 0 1
 cst2s_hn  st2s_n 0 1
-cst2s_in  xst2s.xbuf_p.stage2_in st2s_sense 1
+cst2s_in  xst2s.xcore.xbuf_p.stage2_in st2s_sense 1
 vst2s_sns st2s_sense st_drive 0
-cst2s_out xst2s.xbuf_p.stage2_out 0 1
+cst2s_out xst2s.xcore.xbuf_p.stage2_out 0 1
 cst2s_clkp st2s_clk_p 0 50f
 cst2s_clkn st2s_clk_n 0 50f
 

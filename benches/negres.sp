@@ -34,7 +34,7 @@ vhold_n hold_n 0 dc 0 ac 0
 chold_p gm_p hold_p 1
 chold_n gm_n hold_n 1
 vdrive  drive 0 dc 0 ac 1
-cdrive  xgm.g_p drive 1
+cdrive  xgm.xcore.g_p drive 1
 cgl_p   gclk_p 0 50f
 cgl_n   gclk_n 0 50f
 
@@ -45,7 +45,7 @@ set wr_vecnames
 ac lin 2201 1.85g 1.96g
 let z_re = real(v(res_p) - v(res_n))
 let z_im = imag(v(res_p) - v(res_n))
-let coupling = v(xdut.g_p) / v(res_n)
+let coupling = v(xdut.xcore.g_p) / v(res_n)
 let h_re = real(coupling)
 let h_im = imag(coupling)
 let y_re = real(i(vhold_p))

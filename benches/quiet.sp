@@ -20,8 +20,8 @@ rrange  rng_src range 1k
 xdut    vdd 0 pd range res_p res_n clk_p clk_n  daubar
 r0      res_p static 0.5
 c0      static res_n 1.0p
-ikick_p 0 xdut.xbuf_p.stage1_in  pwl(0 0 5n 0 5.02n 20u 5.05n 20u 5.07n 0)
-ikick_n 0 xdut.xbuf_n.stage1_in  pwl(0 0 5n 0 5.02n 20u 5.05n 20u 5.07n 0)
+ikick_p 0 xdut.xcore.xbuf_p.stage1_in  pwl(0 0 5n 0 5.02n 20u 5.05n 20u 5.07n 0)
+ikick_n 0 xdut.xcore.xbuf_n.stage1_in  pwl(0 0 5n 0 5.02n 20u 5.05n 20u 5.07n 0)
 cl_p    clk_p 0 50f
 cl_n    clk_n 0 50f
 

@@ -1,17 +1,48 @@
 * ---------------------------------------------------------------------------
-* header.spice   power-down headers of the core and buffers
+* header.spice   VDDI regulator and buffer supply switch
 * ---------------------------------------------------------------------------
-* Each header is two stacked PMOS: at fast_hot the stack leaks several
-* times less than one device of the same on-resistance.
 
-.subckt daubar_header vdd pd vddi vddb vss
+.subckt daubar_header vdd pd bias_p vddi vddb vss
 
 * ---------------------------------------------------------------------------
-* core supply
+* power-down decode
 * ---------------------------------------------------------------------------
-xmhi_1  mid_i  pd  vdd    vdd  sg13_lv_pmos  w=200u  l=0.13u  ng=50  $ 10 ohm each: 25 mV drop at slow_cold
-xmhi_2  vddi   pd  mid_i  vdd  sg13_lv_pmos  w=200u  l=0.13u  ng=50
-xcdi    vddi   vss  cap_cmim  w=30u  l=30u  $ 1.4 pF local decoupling of the core
+xmn_pdi  pd_b  pd  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmp_pdi  pd_b  pd  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* ---------------------------------------------------------------------------
+* core supply: power-down switch and pass device
+* ---------------------------------------------------------------------------
+* The switch stays in series with the pass device, because a wide PMOS
+* with its gate at VDD alone leaks about 1 uA at fast_hot_high_rc.
+xmp_sw    mid_i  pd    vdd    vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75
+xmp_pass  vddi   gate  mid_i  vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75
+xcd_i     vddi   vss   cap_cmim  w=30u  l=30u  $ 1.4 pF
+
+* ---------------------------------------------------------------------------
+* replica of one pair inverter, 1/20 scale
+* ---------------------------------------------------------------------------
+xmn_rep  rep_n  rep  vss   vss   sg13_lv_nmos  w=2.2u  l=0.3u  ng=1
+xmp_rep  rep_p  rep  vddi  vddi  sg13_lv_pmos  w=4.4u  l=0.3u  ng=2
+xrs_nr   rep_n  rep  vss   rppd  w=0.5u  l=8.6u  $ 20 x Rs
+xrs_pr   rep_p  rep  vss   rppd  w=0.5u  l=8.6u
+
+* ---------------------------------------------------------------------------
+* error amplifier
+* ---------------------------------------------------------------------------
+* A copy of the replica NMOS draws the replica current through a PMOS
+* mirror into gate, against a mirror of the reference current. The node
+* then drives the pass device directly: it can rise to near VDD at the fast
+* corners and rails to VSS at the slow ones, where the replica falls short.
+* A PMOS copy fed from VDDI could not lift gate above VDDI.
+xmn_copy  copy_d  rep     vss   vss   sg13_lv_nmos  w=2.2u  l=0.3u  ng=1  $ equal to the replica NMOS
+xmp_fold  copy_d  copy_d  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=2
+xmp_mir   gate    copy_d  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=2
+xmp_ref   ref_d   bias_p  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=2  $ reference current
+xmn_ref   ref_d   ref_d   vss   vss   sg13_lv_nmos  w=2u    l=1u    ng=1
+xmn_sink  gate    ref_d   vss   vss   sg13_lv_nmos  w=2u    l=1u    ng=1
+xcm       gate    vddi    cap_cmim  w=10u  l=10u  $ Miller compensation across the pass device
+xmp_off   gate    pd_b    vdd   vdd   sg13_lv_pmos  w=1u  l=0.13u  ng=1  $ pass device off
 
 * ---------------------------------------------------------------------------
 * buffer supply

@@ -1,0 +1,41 @@
+* start.sp   start-up of the reference and regulator from power-up
+* ---------------------------------------------------------------------------
+* Every node starts at zero. The supply ramps in 5 ns with PD high, and PD
+* is released through its source impedance at 20 ns. One copy runs in each
+* range, so the same run gives the ratio of their settled core currents.
+* ---------------------------------------------------------------------------
+
+.include cells/daubar.spice
+.include benches/mbvd.spice
+
+* supply and pins
+vdd     vdd    0  pwl(0 0 5n {vdd})
+vpd     pd_src 0  pwl(0 0 5n {vdd} 20n {vdd} 20.1n 0)
+rpd     pd_src pd 1k
+vhigh   high_src 0 pwl(0 0 5n {vdd})
+rhigh   high_src range_on 1k
+
+* low range copy
+xlow    vdd 0 pd 0 low_p low_n low_clk_p low_clk_n  daubar
+xres_l  low_p low_n  mbvd
+cl_lp   low_clk_p 0 50f
+cl_ln   low_clk_n 0 50f
+
+* high range copy
+xhigh   vdd 0 pd range_on high_p high_n high_clk_p high_clk_n  daubar
+xres_h  high_p high_n  mbvd
+cl_hp   high_clk_p 0 50f
+cl_hn   high_clk_n 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 80n 0 20p uic
+let vddi_low = v(xlow.vddi)
+let vddi_high = v(xhigh.vddi)
+let icore_low = @n.xlow.xheader.xmp_pass.nsg13_lv_pmos[ids]
+let icore_high = @n.xhigh.xheader.xmp_pass.nsg13_lv_pmos[ids]
+wrdata start.dat vddi_low vddi_high icore_low icore_high
+.endc
+.end

@@ -1,0 +1,548 @@
+# ---------------------------------------------------------------------------
+# core.py   daubar core layout from the kit's PCells
+# ---------------------------------------------------------------------------
+import os
+import pya
+
+SCHEMATICS = ["cells/core.spice", "cells/pair.spice",
+              "cells/range_bank.spice", "cells/buffer.spice"]
+GDS_OUT    = "build/gds/daubar_core.gds"
+
+# ---------------------------------------------------------------------------
+# Layers and rules
+# ---------------------------------------------------------------------------
+LAYER = {
+    "Activ":     (1, 0),   "GatPoly":   (5, 0),   "Cont":      (6, 0),
+    "pSD":       (14, 0),  "NWell":     (31, 0),  "Metal1":    (8, 0),
+    "Via1":      (19, 0),  "Metal2":    (10, 0),  "Via2":      (29, 0),
+    "Metal3":    (30, 0),  "Via3":      (49, 0),  "Metal4":    (50, 0),
+    "Via4":      (66, 0),  "Metal5":    (67, 0),  "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+}
+METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIA   = [None, "Via1", "Via2", "Via3", "Via4", "TopVia1"]
+TEXT  = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+
+GRID      = 0.005
+WIRE      = 0.3      # signal width on Metal2 to Metal4
+PAD       = 0.4      # via landing, meets the Metal2 minimum area
+TAB       = 1.64     # TopMetal1 minimum width
+TM_SPACE  = 1.64
+M5_SPACE  = 0.3
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ---------------------------------------------------------------------------
+# Schematic sizes
+# ---------------------------------------------------------------------------
+def read_sizes(paths):
+    sizes = {}
+    for path in paths:
+        with open(path) as handle:
+            text = handle.read().replace("\n+", " ")
+        subckt = None
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                subckt = words[1]
+            elif head == ".ends":
+                subckt = None
+            elif subckt and head.startswith("x"):
+                params = dict(word.split("=", 1) for word in words if "=" in word)
+                plain = [word for word in words[1:] if "=" not in word]
+                params["model"] = plain[-1]
+                params["nodes"] = plain[:-1]
+                sizes[(subckt, head)] = params
+    return sizes
+
+
+def microns(value):
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    value = value.strip().lower()
+    if value[-1] in scale:
+        return float(value[:-1]) * scale[value[-1]]
+    return float(value) * 1e6
+
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, name):
+        return self.layout.layer(*LAYER[name])
+
+    def box(self, name, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.layer(name)).insert(pya.DBox(x0, y0, x1, y1))
+        return pya.DBox(x0, y0, x1, y1)
+
+    def rect(self, name, rect):
+        return self.box(name, rect.left, rect.bottom, rect.right, rect.top)
+
+    def wire(self, level, x0, y0, x1, y1, width=WIRE):
+        half = width / 2
+        return self.box(METAL[level], min(x0, x1) - half, min(y0, y1) - half,
+                        max(x0, x1) + half, max(y0, y1) + half)
+
+    def label(self, level, name, x, y):
+        layer = self.layout.layer(*TEXT[level])
+        self.cell.shapes(layer).insert(pya.DText(name, pya.DTrans(snap(x), snap(y))))
+
+    def vias(self, level, x0, y0, x1, y1):
+        # as many cuts as fit in the window, centred
+        size, space = (0.42, 0.42) if level == 5 else (0.19, 0.29)
+        if level == 0:
+            size, space = 0.16, 0.2
+        name = "Cont" if level == 0 else VIA[level]
+        count_x = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
+        count_y = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
+        span_x = count_x * size + (count_x - 1) * space
+        span_y = count_y * size + (count_y - 1) * space
+        start_x = snap((x0 + x1 - span_x) / 2)
+        start_y = snap((y0 + y1 - span_y) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.box(name, x, y, x + size, y + size)
+
+    def stack(self, x, y, low, high, width=0.19, height=0.19):
+        # via stack from METAL[low] to METAL[high] centred on (x, y)
+        for level in range(low, high):
+            if level == 5:
+                self.vias(5, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            else:
+                self.vias(level, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        for level in range(low, high + 1):
+            if level == 6:
+                self.box("TopMetal1", x - TAB / 2, y - TAB / 2, x + TAB / 2, y + TAB / 2)
+            elif level == 5 and high == 6:
+                self.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+            else:
+                half_w = max(width / 2 + 0.05, PAD / 2)
+                half_h = max(height / 2 + 0.05, PAD / 2)
+                if level == 1:
+                    half_w = max(width / 2 + 0.05, 0.15)
+                    half_h = max(height / 2 + 0.05, 0.15)
+                self.box(METAL[level], x - half_w, y - half_h, x + half_w, y + half_h)
+
+    def path(self, net_points, width=WIRE):
+        # net_points: [(x, y, level), ...], a via stack wherever the level changes
+        for (x0, y0, l0), (x1, y1, l1) in zip(net_points, net_points[1:]):
+            if l0 != l1:
+                self.stack(x0, y0, min(l0, l1), max(l0, l1))
+                continue
+            self.wire(l0, x0, y0, x1, y1, width)
+
+
+def shape_boxes(layout, cell, name):
+    index = layout.layer(*LAYER[name])
+    found = []
+    it = cell.begin_shapes_rec(index)
+    while not it.at_end():
+        found.append(it.shape().dbbox().transformed(it.dtrans()))
+        it.next()
+    unique = {(b.left, b.bottom, b.right, b.top): b for b in found}
+    return sorted(unique.values(), key=lambda b: (b.left, b.bottom))
+
+
+def union(boxes):
+    result = pya.DBox()
+    for b in boxes:
+        result += b
+    return result
+
+
+def pcell(layout, kind, **params):
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError("PCell %s not found in SG13_dev" % kind)
+    return cell
+
+
+# ---------------------------------------------------------------------------
+# Transistor with gate bar, drain strap and source stubs
+# ---------------------------------------------------------------------------
+# Built with the gate bar on top and the source stubs below; a PMOS is
+# placed mirrored so that its gate faces the NMOS.
+class Mos:
+    def __init__(self, layout, name, kind, size, dummy=False, stub=0.5):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        draw = Canvas(layout, self.cell)
+        device = pcell(layout, kind, w=size["w"], l=size["l"], ng=int(size["ng"]))
+        self.cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+
+        active = union(shape_boxes(layout, device, "Activ"))
+        strips = [b for b in shape_boxes(layout, device, "Metal1") if b.height() > 0.2]
+        fingers = shape_boxes(layout, device, "GatPoly")
+        if len(strips) != int(size["ng"]) + 1:
+            raise RuntimeError("%s: %d contact strips for ng=%s" % (name, len(strips), size["ng"]))
+
+        # gate bar over the finger ends
+        top = max(f.top for f in fingers)
+        centres = [f.center().x for f in fingers]
+        bar_left = min(fingers[0].left, centres[0] - 0.15)
+        bar_right = max(fingers[-1].right, centres[-1] + 0.15)
+        draw.box("GatPoly", bar_left, top - 0.06, bar_right, top + 0.34)
+        for x in centres:
+            draw.box("Cont", x - 0.08, top + 0.08, x + 0.08, top + 0.24)
+        gate_left, gate_right = centres[0] - 0.13, centres[-1] + 0.13
+        if dummy:
+            gate_left, gate_right = strips[0].left, strips[-1].right
+        if gate_right - gate_left < 0.5:
+            middle = (gate_left + gate_right) / 2
+            gate_left, gate_right = middle - 0.25, middle + 0.25
+        self.gate = draw.box("Metal1", gate_left, top + 0.03, gate_right, top + 0.29)
+
+        # source stubs down to the rail
+        self.rail = snap(active.bottom - stub)
+        sources = strips if dummy else strips[0::2]
+        for s in sources:
+            draw.box("Metal1", s.left, self.rail - 0.05, s.right, s.bottom)
+        if dummy:
+            for s in strips:
+                draw.box("Metal1", s.left, s.top, s.right, top + 0.1)
+
+        # drain strap on Metal2
+        self.drains = [] if dummy else strips[1::2]
+        middle = snap(active.center().y)
+        for s in self.drains:
+            x = s.center().x
+            draw.box("Metal1", x - 0.15, middle - 0.15, x + 0.15, middle + 0.15)
+            draw.box("Via1", x - 0.095, middle - 0.095, x + 0.095, middle + 0.095)
+        self.middle = middle
+        if self.drains:
+            left = self.drains[0].center().x - 0.15
+            right = self.drains[-1].center().x + 0.15
+            if right - left < 0.5:
+                left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
+            self.strap = pya.DBox(snap(left), middle - 0.15, snap(right), middle + 0.15)
+        self.active = active
+        self.bbox = self.cell.dbbox()
+        self.width = self.bbox.width()
+
+
+class Placed:
+    # a Mos placed in a parent; pins in the parent's coordinates
+    def __init__(self, parent, mos, x, y, mirror=False):
+        self.trans = pya.DTrans(0, mirror, snap(x), snap(y))
+        parent.cell.insert(pya.DCellInstArray(mos.cell.cell_index(), self.trans))
+        self.mos = mos
+        self.parent = parent
+        self.gate = mos.gate.transformed(self.trans)
+        self.active = mos.active.transformed(self.trans)
+        self.bbox = mos.bbox.transformed(self.trans)
+        self.rail = self.trans * pya.DPoint(0, mos.rail)
+        self.rail = self.rail.y
+        self.middle = (self.trans * pya.DPoint(0, mos.middle)).y
+        self.strap = mos.strap.transformed(self.trans) if mos.drains else None
+
+    def drain(self, left, right):
+        # the drain strap, widened to reach [left, right]
+        box = self.strap
+        self.parent.box("Metal2", min(box.left, left), box.bottom, max(box.right, right), box.top)
+        return self.middle
+
+
+def tap_strip(draw, x0, x1, y0, y1, well):
+    # substrate or well tie under a Metal1 rail
+    draw.box("Activ", x0, y0 + 0.05, x1, y1 - 0.05)
+    if not well:
+        draw.box("pSD", x0 - 0.05, y0, x1 + 0.05, y1)
+    draw.vias(0, x0 + 0.1, y0 + 0.12, x1 - 0.1, y1 - 0.12)
+    draw.box("Metal1", x0, y0, x1, y1)
+
+
+# ---------------------------------------------------------------------------
+# MIM capacitor with its top-plate tab
+# ---------------------------------------------------------------------------
+class Mim:
+    def __init__(self, draw, size, x, y):
+        w, l = microns(size["w"]), microns(size["l"])
+        device = pcell(draw.layout, "cmim", w=size["w"], l=size["l"])
+        draw.cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(snap(x), snap(y))))
+        self.draw = draw
+        self.mim = pya.DBox(x, y, x + w, y + l)
+        self.plate = pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
+        self.top_plate = pya.DBox(x + 0.18, y + 0.18, x + w - 0.18, y + l - 0.18)
+
+    def top(self, side, along):
+        # TopMetal1 tab out of the top plate to a Metal4 landing; returns it
+        reach = self.plate
+        if side == "down":
+            y = reach.bottom - M5_SPACE - 0.31
+            self.draw.box("TopMetal1", along - TAB / 2, y - 0.73, along + TAB / 2, self.top_plate.bottom + 0.5)
+            x = along
+        elif side == "up":
+            y = reach.top + M5_SPACE + 0.31
+            self.draw.box("TopMetal1", along - TAB / 2, self.top_plate.top - 0.5, along + TAB / 2, y + 0.73)
+            x = along
+        elif side == "left":
+            x = reach.left - M5_SPACE - 0.31
+            self.draw.box("TopMetal1", x - 0.73, along - TAB / 2, self.top_plate.left + 0.5, along + TAB / 2)
+            y = along
+        else:
+            x = reach.right + M5_SPACE + 0.31
+            self.draw.box("TopMetal1", self.top_plate.right - 0.5, along - TAB / 2, x + 0.73, along + TAB / 2)
+            y = along
+        self.draw.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        self.draw.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+        self.draw.box("Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.draw.box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        return pya.DPoint(snap(x), snap(y))
+
+    def bottom(self, x, y):
+        # Via4 from the bottom plate to a Metal4 landing at (x, y)
+        self.draw.box("Via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.draw.box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        return pya.DPoint(snap(x), snap(y))
+
+
+# ---------------------------------------------------------------------------
+# Poly resistor
+# ---------------------------------------------------------------------------
+class Rppd:
+    # body vertical; ends[0] below, ends[1] above, as Metal1 boxes in the parent
+    def __init__(self, draw, size, x, y, rotation=0):
+        device = pcell(draw.layout, "rppd", w=size["w"], l=size["l"], b=int(size.get("b", "0")))
+        heads = shape_boxes(draw.layout, device, "Metal1")
+        trans = pya.DTrans(rotation, False, snap(x), snap(y))
+        draw.cell.insert(pya.DCellInstArray(device.cell_index(), trans))
+        heads = sorted((h.transformed(trans) for h in heads), key=lambda h: (h.bottom, h.left))
+        self.ends = [heads[0], heads[-1]]
+        self.bbox = device.dbbox().transformed(trans)
+
+
+# ---------------------------------------------------------------------------
+# Inverter columns
+# ---------------------------------------------------------------------------
+def finger_width(size):
+    return microns(size["w"]) / int(size["ng"])
+
+
+class Columns:
+    # NMOS below, PMOS mirrored above, gates joined in the gap between them
+    def __init__(self, draw, pairs, x, y_rail, gaps):
+        self.draw = draw
+        layout = draw.layout
+        tall_n = max(finger_width(n) for n, p, name in pairs)
+        tall_p = max(finger_width(p) for n, p, name in pairs if p)
+        self.y_n = snap(y_rail + 0.5)
+        self.y_p = snap(self.y_n + tall_n + 1.4)
+        self.y_bus = snap(self.y_p + tall_p + 0.5)
+        self.y_gate = snap(self.y_p - 0.34)
+        self.y_rail = y_rail
+        self.cols = []
+        cursor = x
+        for index, (n_size, p_size, name) in enumerate(pairs):
+            cursor += gaps.get(index, 0)
+            n_mos = Mos(layout, "mos_" + name + "_n", "nmos", n_size)
+            p_mos = None
+            if p_size:
+                stub = tall_p - finger_width(p_size) + 0.5
+                p_mos = Mos(layout, "mos_" + name + "_p", "pmos", p_size, stub=stub)
+            width = max(n_mos.width, p_mos.width if p_mos else 0)
+            centre = snap(cursor + width / 2)
+            column = {"name": name, "x": centre, "left": cursor, "right": cursor + width}
+            n_local = n_mos.active.center().x
+            column["n"] = Placed(draw, n_mos, centre - n_local, self.y_n - n_mos.active.bottom)
+            if p_mos:
+                p_local = p_mos.active.center().x
+                column["p"] = Placed(draw, p_mos, centre - p_local, self.y_p + p_mos.active.top, mirror=True)
+            self.cols.append(column)
+            cursor = max(cursor + width, centre + 0.75) + 0.6
+        self.right = cursor - 0.6
+
+    def join(self, column, input_pad=True):
+        # gate join on Metal1 and the output on Metal2 at x + 0.6
+        draw = self.draw
+        n, p = column["n"], column["p"]
+        x = column["x"]
+        half = min(n.gate.width(), p.gate.width()) / 2
+        draw.box("Metal1", x - half, n.gate.bottom, x + half, p.gate.top)
+        if input_pad:
+            draw.stack(x, self.y_gate, 1, 2)
+        out = snap(x + 0.6)
+        n.drain(out - 0.15, out + 0.15)
+        p.drain(out - 0.15, out + 0.15)
+        draw.wire(2, out, n.middle, out, p.middle)
+        return out
+
+
+# ---------------------------------------------------------------------------
+# Buffer
+# ---------------------------------------------------------------------------
+def build_buffer(layout, sizes):
+    cell = layout.create_cell("daubar_buffer")
+    draw = Canvas(layout, cell)
+
+    def size(name):
+        return sizes[("daubar_buffer", name)]
+
+    # coupling capacitors in a column on the input side
+    cc1, cc2, cf = size("xcc1"), size("xcc2"), size("xcf_sup")
+    column = max(microns(cc1["w"]), microns(cc2["w"])) + 1.2
+    y_cc1 = 14.0
+    cap1 = Mim(draw, cc1, column - 0.6 - microns(cc1["w"]), y_cc1)
+    y_cc2 = cap1.plate.top + TM_SPACE + 0.6 + 1.0
+    cap2 = Mim(draw, cc2, column - 0.6 - microns(cc2["w"]), y_cc2)
+    x_tab = column + M5_SPACE + 0.31
+
+    # supply filter capacitor over the whole stage area
+    cf_left = snap(x_tab + 1.6)
+    filt = Mim(draw, cf, cf_left + 0.6, 0.6 + 1.6)
+
+    # inverter columns
+    names = ["xmn1", "xmn2", "xmn3", "xmn4", "xmn5"]
+    pairs = [(size(n), size(n.replace("mn", "mp")), n[3:]) for n in names]
+    pairs.append((size("xmn_pd"), None, "pd"))
+    rows = Columns(draw, pairs, cf_left + 1.0, filt.plate.bottom + 0.8, {3: 2.6})
+    cols = rows.cols
+    out1 = rows.join(cols[0])
+    out2 = rows.join(cols[1])
+    out3 = rows.join(cols[2])
+    out4 = rows.join(cols[3])
+    out5 = rows.join(cols[4])
+
+    # chain: stage2_out, drive1, drive2
+    for out, nxt in ((out2, cols[2]), (out3, cols[3]), (out4, cols[4])):
+        draw.wire(2, out, rows.y_gate, nxt["x"], rows.y_gate)
+
+    # power-down device on out
+    pd = cols[5]["n"]
+    pd.drain(out5 - 0.15, cols[5]["x"])
+    draw.box("Metal2", out5 - 0.15, min(pd.middle, cols[4]["n"].middle) - 0.15,
+             out5 + 0.15, max(pd.middle, cols[4]["n"].middle) + 0.15)
+    gate = pd.gate
+    draw.stack(gate.center().x, gate.center().y, 1, 2)
+    pd_pin = pya.DPoint(snap(cols[5]["right"] + 1.0), gate.center().y)
+    draw.wire(2, gate.center().x, gate.center().y, pd_pin.x, pd_pin.y)
+
+    # rails, ties and wells
+    left, right = cols[0]["left"] - 0.3, cols[-1]["right"] + 0.3
+    rail = rows.y_rail
+    tap_strip(draw, left, right, rail - 0.5, rail, well=False)
+    stage_right = cols[2]["right"] + 0.3
+    buffer_left = cols[3]["left"] - 0.3
+    well_right = cols[4]["right"] + 0.3
+    for x0, x1 in ((left, stage_right), (buffer_left, well_right)):
+        tap_strip(draw, x0, x1, rows.y_bus, rows.y_bus + 0.5, well=True)
+        draw.box("NWell", x0 - 0.3, rows.y_p - 0.45, x1 + 0.3, rows.y_bus + 0.8)
+
+    # feedback resistors, four legs each, folded
+    level = [snap(rows.y_bus + 1.3 + 0.7 * k) for k in range(4)]
+    y_bank = snap(level[-1] + 1.6)
+    pitch = 1.5
+    legs = {}
+    x = cols[0]["x"] - 1.0
+    for stage in ("1", "2"):
+        for leg in "dcba":
+            legs[stage + leg] = Rppd(draw, size("xrf%s_%s" % (stage, leg)), x, y_bank)
+            x += pitch
+        x += pitch
+    for stage in ("1", "2"):
+        d, c, b, a = (legs[stage + k] for k in "dcba")
+        for one, two, end in ((a, b, 1), (b, c, 0), (c, d, 1)):
+            h1, h2 = one.ends[end], two.ends[end]
+            draw.box("Metal1", min(h1.left, h2.left), h1.bottom, max(h1.right, h2.right), h1.top)
+
+    # stage nets: bank ends, column pins and coupling capacitors on their own levels
+    def lead(head, y):
+        x = head.center().x
+        draw.box("Metal1", x - 0.15, y - 0.15, x + 0.15, head.top)
+        draw.stack(x, y, 1, 2)
+        return x
+
+    stage1_in, stage1_out, stage2_in, stage2_out = level
+    tab1 = cap1.top("right", cap1.top_plate.center().y)
+    tab2 = cap2.top("right", cap2.top_plate.center().y)
+    bottom2 = cap2.bottom(cap2.plate.center().x, cap2.plate.bottom + 0.3)
+
+    x_leg = lead(legs["1d"].ends[0], stage1_in)
+    draw.path([(cols[0]["x"], rows.y_gate, 2), (cols[0]["x"], rows.y_gate, 3),
+               (cols[0]["x"], stage1_in, 3), (cols[0]["x"], stage1_in, 2)])
+    jog = snap(tab1.x + 0.8)
+    draw.wire(2, jog, stage1_in, max(x_leg, cols[0]["x"]), stage1_in)
+    draw.path([(tab1.x, tab1.y, 4), (jog, tab1.y, 4), (jog, tab1.y, 3), (jog, stage1_in, 3), (jog, stage1_in, 2)])
+
+    x_leg = lead(legs["1a"].ends[0], stage1_out)
+    p1 = cols[0]["p"].middle
+    draw.path([(out1, p1, 2), (out1, p1, 3), (out1, stage1_out, 3), (out1, stage1_out, 2)])
+    draw.wire(2, bottom2.x, stage1_out, max(x_leg, out1), stage1_out)
+    draw.path([(bottom2.x, bottom2.y, 4), (bottom2.x, bottom2.y, 3),
+               (bottom2.x, stage1_out, 3), (bottom2.x, stage1_out, 2)])
+
+    x_leg = lead(legs["2d"].ends[0], stage2_in)
+    draw.path([(cols[1]["x"], rows.y_gate, 2), (cols[1]["x"], rows.y_gate, 3),
+               (cols[1]["x"], stage2_in, 3), (cols[1]["x"], stage2_in, 2)])
+    draw.wire(2, tab2.x, stage2_in, max(x_leg, cols[1]["x"]), stage2_in)
+    draw.path([(tab2.x, tab2.y, 4), (tab2.x, tab2.y, 3), (tab2.x, stage2_in, 3), (tab2.x, stage2_in, 2)])
+
+    x_leg = lead(legs["2a"].ends[0], stage2_out)
+    p2 = cols[1]["p"].middle
+    draw.path([(out2, p2, 2), (out2, p2, 3), (out2, stage2_out, 3), (out2, stage2_out, 2)])
+    draw.wire(2, min(out2, x_leg), stage2_out, max(out2, x_leg), stage2_out)
+
+    # supply filter: rf_sup across the well gap, cf_sup to vdd_stage and vss
+    rf = size("xrf_sup")
+    body = microns(rf["l"])
+    x_rf = snap((stage_right + buffer_left) / 2 + body / 2)
+    y_rf = snap(rows.y_bus + 1.3)
+    sup = Rppd(draw, rf, x_rf, y_rf, rotation=1)
+    ends = sorted(sup.ends, key=lambda h: h.left)
+    for head, x_bus in ((ends[0], stage_right - 0.3), (ends[1], buffer_left + 0.3)):
+        draw.box("Metal1", head.left, rows.y_bus, head.right, head.top)
+        draw.box("Metal1", min(x_bus, head.left), rows.y_bus, max(x_bus, head.right), rows.y_bus + 0.5)
+
+    x_fill = snap(cols[2]["left"] + 0.2)
+    tab = filt.top("down", x_fill)
+    draw.path([(tab.x, tab.y, 4), (tab.x, rows.y_bus + 0.25, 4), (tab.x, rows.y_bus + 0.25, 1)])
+    x_vss = snap(cols[5]["x"])
+    filt.bottom(x_vss, rail - 0.25)
+    draw.stack(x_vss, rail - 0.25, 1, 4)
+
+    # port landings
+    pins = {
+        "in":   cap1.bottom(cap1.plate.center().x, cap1.plate.center().y),
+        "out":  pya.DPoint(out5, cols[4]["n"].middle),
+        "pd":   pd_pin,
+        "vddb": pya.DPoint(well_right - 0.5, rows.y_bus + 0.25),
+        "vss":  pya.DPoint(left + 0.5, rail - 0.25),
+    }
+    draw.label(4, "in", pins["in"].x, pins["in"].y)
+    draw.label(2, "out", pins["out"].x, pins["out"].y)
+    draw.label(2, "pd", pins["pd"].x, pins["pd"].y)
+    draw.label(1, "vddb", pins["vddb"].x, pins["vddb"].y)
+    draw.label(1, "vss", pins["vss"].x, pins["vss"].y)
+    return cell, pins, rows
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main():
+    sizes = read_sizes(SCHEMATICS)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    buffer, pins, rows = build_buffer(layout, sizes)
+    top = layout.create_cell("daubar_core")
+    top.insert(pya.DCellInstArray(buffer.cell_index(), pya.DTrans()))
+    os.makedirs(os.path.dirname(GDS_OUT), exist_ok=True)
+    layout.write(GDS_OUT)
+
+
+main()

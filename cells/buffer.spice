@@ -56,17 +56,4 @@ xmp5    out               drive2            vddb  vddb  sg13_lv_pmos  w=4.5u  l=
 * ---------------------------------------------------------------------------
 xmn_pd  out               pd                vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1     $ holds out low once the header cuts vddb
 
-* ---------------------------------------------------------------------------
-* estimated wire loads
-* ---------------------------------------------------------------------------
-* Each signal net carries 1 fF, about 10 um of Metal1 and Metal2 in a cell
-* near 25 x 25 um. The 1 fF on in also covers the MIM bottom plate.
-cw_in          in          vss  1f
-cw_stage1_in   stage1_in   vss  1f
-cw_stage1_out  stage1_out  vss  1f
-cw_stage2_in   stage2_in   vss  1f
-cw_stage2_out  stage2_out  vss  1f
-cw_drive1      drive1      vss  1f
-cw_drive2      drive2      vss  1f
-
 .ends daubar_buffer

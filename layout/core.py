@@ -29,6 +29,8 @@ PAD       = 0.4      # via landing, meets the Metal2 minimum area
 TAB       = 1.64     # TopMetal1 minimum width
 TM_SPACE  = 1.64
 M5_SPACE  = 0.3
+BAND_PD   = -0.8     # core-wide lines under the cells
+BAND_VDDB = -1.6
 
 
 def snap(value):
@@ -229,7 +231,7 @@ class Mos:
             right = self.drains[-1].center().x + 0.15
             if right - left < 0.5:
                 left, right = (left + right) / 2 - 0.25, (left + right) / 2 + 0.25
-            self.strap = pya.DBox(snap(left), middle - 0.15, snap(right), middle + 0.15)
+            self.strap = draw.box("Metal2", left - 0.05, middle - 0.15, right + 0.05, middle + 0.15)
         self.active = active
         self.bbox = self.cell.dbbox()
         self.width = self.bbox.width()
@@ -254,6 +256,7 @@ class Placed:
         # the drain strap, widened to reach [left, right]
         box = self.strap
         self.parent.box("Metal2", min(box.left, left), box.bottom, max(box.right, right), box.top)
+        self.strap = pya.DBox(min(box.left, left), box.bottom, max(box.right, right), box.top)
         return self.middle
 
 
@@ -514,12 +517,19 @@ def build_buffer(layout, sizes):
     filt.bottom(x_vss, rail - 0.25)
     draw.stack(x_vss, rail - 0.25, 1, 4)
 
-    # port landings
+    # port landings; pd and vddb go down to the band under the cell
+    landing = cap1.bottom(cap1.plate.center().x, cap1.plate.bottom + 0.3)
+    draw.wire(4, -0.5, landing.y, landing.x, landing.y)
+    x_vddb = snap(pd_pin.x + 1.0)
+    draw.box("Metal1", well_right, rows.y_bus, x_vddb + 0.15, rows.y_bus + 0.5)
+    draw.path([(pd_pin.x, pd_pin.y, 2), (pd_pin.x, pd_pin.y, 3), (pd_pin.x, BAND_PD, 3), (pd_pin.x, BAND_PD, 2)])
+    draw.path([(x_vddb, rows.y_bus + 0.25, 1), (x_vddb, rows.y_bus + 0.25, 3),
+               (x_vddb, BAND_VDDB, 3), (x_vddb, BAND_VDDB, 2)])
     pins = {
-        "in":   cap1.bottom(cap1.plate.center().x, cap1.plate.center().y),
+        "in":   pya.DPoint(-0.5, landing.y),
         "out":  pya.DPoint(out5, cols[4]["n"].middle),
-        "pd":   pd_pin,
-        "vddb": pya.DPoint(well_right - 0.5, rows.y_bus + 0.25),
+        "pd":   pya.DPoint(pd_pin.x, BAND_PD),
+        "vddb": pya.DPoint(x_vddb, BAND_VDDB),
         "vss":  pya.DPoint(left + 0.5, rail - 0.25),
     }
     draw.label(4, "in", pins["in"].x, pins["in"].y)
@@ -531,7 +541,272 @@ def build_buffer(layout, sizes):
 
 
 # ---------------------------------------------------------------------------
-# Main
+# Pair rows
+# ---------------------------------------------------------------------------
+PATTERN = "pnnppnnp"     # both rows, with a dummy at each end
+
+
+def dummy_size(size):
+    finger = finger_width(size)
+    return {"w": "%gu" % (2 * finger), "l": size["l"], "ng": "2"}
+
+
+def unit_row(draw, sizes, kind, y, stub=0.5):
+    # dummies and units of both sides, centred on x = 0
+    layout = draw.layout
+    prefix = "xmn_" if kind == "nmos" else "xmp_"
+    count = {"p": 0, "n": 0}
+    slots = []
+    for side in PATTERN:
+        count[side] += 1
+        name = "%s%s%d" % (prefix, side, count[side])
+        slots.append((side, Mos(layout, "mos_" + name[1:], kind, sizes[("daubar_pair", name)], stub=stub)))
+    dummy = Mos(layout, "mos_%s_dummy" % kind, kind, dummy_size(sizes[("daubar_pair", prefix + "p1")]),
+                dummy=True, stub=stub)
+    slots = [("dummy", dummy)] + slots + [("dummy", dummy)]
+    gap = 0.6
+    total = sum(m.width for side, m in slots) + gap * (len(slots) - 1)
+    cursor = -total / 2
+    placed = []
+    for side, mos in slots:
+        x = cursor - mos.bbox.left
+        if kind == "nmos":
+            unit = Placed(draw, mos, x, y - mos.active.bottom)
+        else:
+            unit = Placed(draw, mos, x, y + mos.active.top, mirror=True)
+        placed.append((side, unit))
+        cursor += mos.width + gap
+    return placed
+
+
+def build_pair(draw, sizes, rail_top):
+    def size(name):
+        return sizes[("daubar_pair", name)]
+
+    # ---------------------------------------------------------------------------
+    # unit rows and the channel between them
+    # ---------------------------------------------------------------------------
+    y_n = snap(rail_top + 0.5)
+    nmos = unit_row(draw, sizes, "nmos", y_n)
+    n_top = max(u.active.top for side, u in nmos)
+    track = [snap(n_top + 1.1 + 0.7 * k) for k in range(8)]
+    dn, gn_row, gp_row, dp = {"p": track[0], "n": track[1]}, {"p": track[2], "n": track[3]}, \
+        {"p": track[4], "n": track[5]}, {"p": track[6], "n": track[7]}
+    y_p = snap(track[7] + 1.1)
+    finger_p = finger_width(size("xmp_p1"))
+    pmos = unit_row(draw, sizes, "pmos", y_p)
+    p_top = max(u.active.top for side, u in pmos)
+    y_bus = snap(p_top + 0.5)
+
+    spans = {k: [] for k in range(8)}
+    for row, gate_track, drain_track in ((nmos, gn_row, dn), (pmos, gp_row, dp)):
+        for side, unit in row:
+            if side == "dummy":
+                continue
+            x_gate = snap(unit.gate.left + 0.3)
+            y_gate = unit.gate.center().y
+            draw.stack(x_gate, y_gate, 1, 3)
+            draw.path([(x_gate, y_gate, 3), (x_gate, gate_track[side], 3), (x_gate, gate_track[side], 2)])
+            x_drain = snap(unit.strap.right - 0.3)
+            draw.path([(x_drain, unit.middle, 2), (x_drain, unit.middle, 3),
+                       (x_drain, drain_track[side], 3), (x_drain, drain_track[side], 2)])
+            spans[track.index(gate_track[side])].append(x_gate)
+            spans[track.index(drain_track[side])].append(x_drain)
+
+    left = min(u.bbox.left for side, u in pmos + nmos)
+    right = max(u.bbox.right for side, u in pmos + nmos)
+
+    # rails, ties and the well
+    tap_strip(draw, left - 0.3, right + 0.3, y_bus, y_bus + 0.5, well=True)
+    draw.box("NWell", left - 0.6, y_p - 0.45, right + 0.6, y_bus + 0.8)
+
+    # ---------------------------------------------------------------------------
+    # row ends: gate joins and drain resistors
+    # ---------------------------------------------------------------------------
+    ends = {}
+    for side, sign in (("p", -1), ("n", 1)):
+        edge = left if side == "p" else right
+        x_gate = snap(edge + sign * 0.8)
+        draw.path([(x_gate, gn_row[side], 2), (x_gate, gn_row[side], 3), (x_gate, gp_row[side], 3),
+                   (x_gate, gp_row[side], 2)])
+        spans[track.index(gn_row[side])].append(x_gate)
+        spans[track.index(gp_row[side])].append(x_gate)
+        outer = []
+        for name, y in (("xrs_n" + side, dn[side]), ("xrs_p" + side, dp[side])):
+            rs = size(name)
+            body = microns(rs["l"])
+            width = microns(rs["w"])
+            inner_x = snap(x_gate + sign * 1.0)
+            if side == "p":
+                resistor = Rppd(draw, rs, inner_x - 0.28, y - width / 2, rotation=1)
+            else:
+                resistor = Rppd(draw, rs, inner_x + 0.28 + body, y - width / 2, rotation=1)
+            heads = sorted(resistor.ends, key=lambda h: h.left)
+            inner, far = (heads[1], heads[0]) if side == "p" else (heads[0], heads[1])
+            draw.stack(inner.center().x, y, 1, 2)
+            spans[track.index(y)].append(inner.center().x)
+            outer.append(far)
+        x_res = snap(outer[0].center().x)
+        draw.box("Metal1", x_res - 0.15, dn[side], x_res + 0.15, dp[side])
+        draw.stack(x_res, dp[side], 1, 3)
+        ends[side] = {"gate": x_gate, "res": x_res, "res_y": dp[side],
+                      "edge": min(h.left for h in outer) if side == "p" else max(h.right for h in outer)}
+
+    for k, xs in spans.items():
+        draw.wire(2, min(xs), track[k], max(xs), track[k])
+
+    # ---------------------------------------------------------------------------
+    # gate bias and sense resistors, vm ends joined on the right
+    # ---------------------------------------------------------------------------
+    # Rows interleave both kinds and both sides; each kind keeps its centroid
+    # at the middle of the group.
+    x_vm = 10.0
+    y = snap(y_bus + 0.8 + 0.8)
+    rows = {}
+    for name in ("xrsense_p", "xrb_n", "xrb_p", "xrsense_n"):
+        rs = size(name)
+        width = microns(rs["w"])
+        resistor = Rppd(draw, rs, x_vm, y, rotation=1)
+        heads = sorted(resistor.ends, key=lambda h: h.left)
+        rows[name] = {"far": heads[0], "vm": heads[1], "y": snap(y + width / 2)}
+        y = snap(y + width + 0.4 + 0.6)
+    vm_heads = [r["vm"] for r in rows.values()]
+    x_bar = snap(vm_heads[0].center().x)
+    draw.box("Metal1", x_bar - 0.15, vm_heads[0].bottom, x_bar + 0.15, vm_heads[-1].top)
+    group_top = y
+
+    # ---------------------------------------------------------------------------
+    # capacitors: Cvm_l, Cc_n, Cc_p, Cvm_h
+    # ---------------------------------------------------------------------------
+    lines = ["vss", "res_p", "res_n", "g_p", "g_n", "vm"]
+    line = {name: snap(group_top + 0.6 + 0.8 * k) for k, name in enumerate(lines)}
+    caps = {}
+    plate_y = snap(line["vm"] + 0.8 + 0.61 + 0.31)
+    names = ("xcvm_l", "xcc_n", "xcc_p", "xcvm_h")
+    widths = [microns(size(n)["w"]) + 1.2 for n in names]
+    total = sum(widths) + 1.0 * (len(names) - 1)
+    cursor = -total / 2
+    for name, width in zip(names, widths):
+        caps[name] = Mim(draw, size(name), cursor + 0.6, plate_y + 0.6)
+        cursor += width + 1.0
+
+    def riser(x, y_line, target, landing):
+        draw.path([(x, y_line, 4), (x, y_line, 3), (x, target, 3), (x, target, 4)])
+
+    def top_pin(name, y_line):
+        cap = caps[name]
+        pin = cap.top("down", snap(cap.plate.center().x - 3.0))
+        if y_line is not None:
+            riser(pin.x, y_line, pin.y, pin)
+        return pin
+
+    def bottom_pin(name, y_line):
+        cap = caps[name]
+        pin = cap.bottom(snap(cap.plate.center().x + 3.0), cap.plate.bottom + 0.3)
+        if y_line is not None:
+            riser(pin.x, y_line, pin.y, pin)
+        return pin
+
+    spans = {name: [] for name in lines}
+    spans["vm"] += [top_pin("xcvm_l", line["vm"]).x, bottom_pin("xcvm_h", line["vm"]).x]
+    spans["vss"].append(bottom_pin("xcvm_l", line["vss"]).x)
+    spans["g_n"].append(top_pin("xcc_n", line["g_n"]).x)
+    spans["res_p"].append(bottom_pin("xcc_n", line["res_p"]).x)
+    spans["g_p"].append(top_pin("xcc_p", line["g_p"]).x)
+    spans["res_n"].append(bottom_pin("xcc_p", line["res_n"]).x)
+    vddi_pin = top_pin("xcvm_h", None)
+    draw.path([(vddi_pin.x, y_bus + 0.25, 1), (vddi_pin.x, y_bus + 0.25, 3),
+               (vddi_pin.x, vddi_pin.y, 3), (vddi_pin.x, vddi_pin.y, 4)])
+
+    # vm up from the bar
+    top_head = vm_heads[-1]
+    draw.path([(x_bar, top_head.center().y, 1), (x_bar, top_head.center().y, 3),
+               (x_bar, line["vm"], 3), (x_bar, line["vm"], 4)])
+    spans["vm"].append(x_bar)
+
+    # row ends to the side risers on Metal4
+    x_side = {"g_p": ends["p"]["gate"], "g_n": ends["n"]["gate"],
+              "res_p": ends["p"]["res"], "res_n": ends["n"]["res"]}
+    for name, net in (("xrsense_p", "res_p"), ("xrb_n", "g_n"), ("xrb_p", "g_p"), ("xrsense_n", "res_n")):
+        head = rows[name]["far"]
+        x, y = snap(head.center().x), rows[name]["y"]
+        draw.stack(x, y, 1, 4)
+        draw.wire(4, x, y, x_side[net], y)
+    for net in ("g_p", "g_n", "res_p", "res_n"):
+        side = "p" if net.endswith("p") else "n"
+        y_start = track[4 if net == "g_p" else 5] if net.startswith("g") else ends[side]["res_y"]
+        draw.path([(x_side[net], y_start, 3), (x_side[net], line[net], 3), (x_side[net], line[net], 4)])
+        for name in rows:
+            if rows[name]["y"] and (name.endswith("_" + side)) and \
+                    ((net.startswith("g") and "rb" in name) or (net.startswith("res") and "sense" in name)):
+                draw.stack(x_side[net], rows[name]["y"], 3, 4)
+        spans[net].append(x_side[net])
+
+    # vss riser from the rail
+    x_vss = snap(ends["p"]["edge"] - 1.0)
+    draw.path([(x_vss, rail_top - 0.25, 1), (x_vss, rail_top - 0.25, 3), (x_vss, line["vss"], 3),
+               (x_vss, line["vss"], 4)])
+    spans["vss"].append(x_vss)
+
+    for name, xs in spans.items():
+        draw.wire(4, min(xs), line[name], max(xs), line[name])
+
+    return {"y_bus": y_bus, "y_p": y_p, "left": left, "right": right, "ends": ends,
+            "track": track, "x_vss": x_vss, "line": line, "x_bar": x_bar, "vddi_x": vddi_pin.x,
+            "top": max(c.plate.top for c in caps.values()),
+            "cap_left": min(c.plate.left for c in caps.values()),
+            "cap_right": max(c.plate.right for c in caps.values())}
+
+
+# ---------------------------------------------------------------------------
+# Range bank
+# ---------------------------------------------------------------------------
+def build_range_bank(draw, sizes, x, rail_top, pair):
+    def size(name):
+        return sizes[("daubar_range_bank", name)]
+
+    pairs = [(size("xmn_dec1"), size("xmp_dec1"), "dec1"), (size("xmn_dec2"), size("xmp_dec2"), "dec2"),
+             (size("xmn_leg"), None, "leg")]
+    rows = Columns(draw, pairs, x, rail_top, {})
+    cols = rows.cols
+    out1 = rows.join(cols[0])
+    out2 = rows.join(cols[1], input_pad=True)
+    draw.wire(2, out1, rows.y_gate, cols[1]["x"], rows.y_gate)
+
+    # range_on to the leg switch
+    leg = cols[2]["n"]
+    gate = leg.gate.center()
+    draw.stack(gate.x, gate.y, 1, 2)
+    draw.wire(2, out2, gate.y, gate.x, gate.y)
+
+    # supply: own well and tie, linked to the pair's vddi rail
+    left, right = cols[0]["left"] - 0.3, cols[1]["right"] + 0.3
+    tap_strip(draw, left, right, rows.y_bus, rows.y_bus + 0.5, well=True)
+    draw.box("NWell", left - 0.3, rows.y_p - 0.45, right + 0.3, rows.y_bus + 0.8)
+    x_link = snap(cols[2]["right"] + 0.6)
+    draw.box("Metal1", right, rows.y_bus, x_link + 0.15, rows.y_bus + 0.5)
+    draw.box("Metal1", x_link - 0.15, rows.y_bus, x_link + 0.15, pair["y_bus"] + 0.5)
+    draw.box("Metal1", pair["right"], pair["y_bus"], x_link + 0.15, pair["y_bus"] + 0.5)
+
+    # reference leg resistor under the rail, from the switch drain
+    r_leg = size("xr_leg")
+    body = microns(r_leg["l"])
+    width = microns(r_leg["w"])
+    x_drain = snap(leg.strap.right - 0.3)
+    y_r = snap(rail_top - 0.5 - 0.5 - width - 0.2)
+    resistor = Rppd(draw, r_leg, x_drain - 0.28, y_r, rotation=1)
+    heads = sorted(resistor.ends, key=lambda h: h.left)
+    y_head = snap(heads[1].center().y)
+    x_head = snap(heads[1].center().x)
+    draw.path([(x_drain, leg.middle, 2), (x_drain, leg.middle, 3), (x_drain, y_head, 3)])
+    draw.stack(x_head, y_head, 1, 3)
+    ref_leg = heads[0]
+    return {"range": pya.DPoint(cols[0]["x"], rows.y_gate), "ref_leg": ref_leg.center(),
+            "right": x_link + 0.15, "bottom": resistor.bbox.bottom}
+
+
+# ---------------------------------------------------------------------------
+# Core
 # ---------------------------------------------------------------------------
 def main():
     sizes = read_sizes(SCHEMATICS)
@@ -540,7 +815,54 @@ def main():
     layout.technology_name = "sg13g2"
     buffer, pins, rows = build_buffer(layout, sizes)
     top = layout.create_cell("daubar_core")
-    top.insert(pya.DCellInstArray(buffer.cell_index(), pya.DTrans()))
+    draw = Canvas(layout, top)
+    rail_top = rows.y_rail
+    pair = build_pair(draw, sizes, rail_top)
+    bank = build_range_bank(draw, sizes, pair["ends"]["n"]["edge"] + 1.5, rail_top, pair)
+
+    # buffers in mirror, inputs facing the pair
+    gap = 1.5
+    x_right = snap(max(bank["right"], pair["cap_right"]) + gap + 0.5)
+    x_left = snap(min(pair["x_vss"] - 0.5, pair["cap_left"]) - gap - 0.5)
+    trans_n = pya.DTrans(0, False, x_right, 0)
+    trans_p = pya.DTrans(2, True, x_left, 0)
+    top.insert(pya.DCellInstArray(buffer.cell_index(), trans_n))
+    top.insert(pya.DCellInstArray(buffer.cell_index(), trans_p))
+    pin_n = {name: trans_n * point for name, point in pins.items()}
+    pin_p = {name: trans_p * point for name, point in pins.items()}
+
+    # resonator nets to the buffer inputs
+    for side, pin in (("p", pin_p["in"]), ("n", pin_n["in"])):
+        x = pair["ends"][side]["res"]
+        draw.stack(x, pin.y, 3, 4)
+        draw.wire(4, pin.x, pin.y, x, pin.y)
+
+    # vss rail between the buffers' own rails
+    inner = rows.cols[0]["left"] - 0.3
+    tap_strip(draw, x_left - inner, x_right + inner, rail_top - 0.5, rail_top, well=False)
+
+    # power-down and buffer supply lines under the core
+    draw.wire(2, pin_p["pd"].x, BAND_PD, pin_n["pd"].x, BAND_PD)
+    draw.wire(2, pin_p["vddb"].x, BAND_VDDB, pin_n["vddb"].x, BAND_VDDB)
+
+    # port and probe labels
+    for name, level, point in (
+            ("res_p", 3, pya.DPoint(pair["ends"]["p"]["res"], pin_p["in"].y)),
+            ("res_n", 3, pya.DPoint(pair["ends"]["n"]["res"], pin_n["in"].y)),
+            ("range", 2, bank["range"]),
+            ("ref_leg", 1, bank["ref_leg"]),
+            ("pd", 2, pya.DPoint(pin_n["pd"].x - 1.0, BAND_PD)),
+            ("vddi", 1, pya.DPoint(0, pair["y_bus"] + 0.25)),
+            ("vddb", 2, pya.DPoint(pin_n["vddb"].x - 1.0, BAND_VDDB)),
+            ("vss", 1, pya.DPoint(0, rail_top - 0.25)),
+            ("g_p", 2, pya.DPoint(0, pair["track"][2])),
+            ("g_n", 2, pya.DPoint(0, pair["track"][3])),
+            ("vm", 4, pya.DPoint(pair["x_bar"], pair["line"]["vm"]))):
+        draw.label(level, name, point.x, point.y)
+    for name, pin in (("clk_p", pin_p["out"]), ("clk_n", pin_n["out"])):
+        draw.box("Metal2", pin.x - 0.15, pin.y - 0.15, pin.x + 0.15, pin.y + 0.15)
+        draw.label(2, name, pin.x, pin.y)
+
     os.makedirs(os.path.dirname(GDS_OUT), exist_ok=True)
     layout.write(GDS_OUT)
 

@@ -586,32 +586,41 @@ def build_pair(draw, sizes, rail_top):
     # ---------------------------------------------------------------------------
     # unit rows and the channel between them
     # ---------------------------------------------------------------------------
+    # Each gate track lies next to drains of the other side, which swing in
+    # phase with it, so the long tracks add no Miller load between the gates.
+    # NMOS verticals end at or below g_p, PMOS verticals at or above it.
+    order = ["gn_n", "dn_p", "dn_n", "g_p", "dp_n", "dp_p", "gp_n"]
     y_n = snap(rail_top + 0.5)
     nmos = unit_row(draw, sizes, "nmos", y_n)
     n_top = max(u.active.top for side, u in nmos)
-    track = [snap(n_top + 1.1 + 0.7 * k) for k in range(8)]
-    dn, gn_row, gp_row, dp = {"p": track[0], "n": track[1]}, {"p": track[2], "n": track[3]}, \
-        {"p": track[4], "n": track[5]}, {"p": track[6], "n": track[7]}
-    y_p = snap(track[7] + 1.1)
-    finger_p = finger_width(size("xmp_p1"))
+    track = {name: snap(n_top + 1.1 + 1.0 * k) for k, name in enumerate(order)}
+    y_p = snap(track["gp_n"] + 1.1)
     pmos = unit_row(draw, sizes, "pmos", y_p)
     p_top = max(u.active.top for side, u in pmos)
     y_bus = snap(p_top + 0.5)
 
-    spans = {k: [] for k in range(8)}
-    for row, gate_track, drain_track in ((nmos, gn_row, dn), (pmos, gp_row, dp)):
+    spans = {name: [] for name in order}
+    for row, gate_track, drain_track in ((nmos, {"p": "g_p", "n": "gn_n"}, {"p": "dn_p", "n": "dn_n"}),
+                                         (pmos, {"p": "g_p", "n": "gp_n"}, {"p": "dp_p", "n": "dp_n"})):
         for side, unit in row:
             if side == "dummy":
                 continue
             x_gate = snap(unit.gate.left + 0.3)
             y_gate = unit.gate.center().y
+            y_track = track[gate_track[side]]
             draw.stack(x_gate, y_gate, 1, 3)
-            draw.path([(x_gate, y_gate, 3), (x_gate, gate_track[side], 3), (x_gate, gate_track[side], 2)])
+            near = [x for x in spans[gate_track[side]] if abs(x - x_gate) < 0.5]
+            if near:
+                # share the landing of the opposite row's gate
+                draw.path([(x_gate, y_gate, 3), (x_gate, y_track, 3), (near[0], y_track, 3)])
+            else:
+                draw.path([(x_gate, y_gate, 3), (x_gate, y_track, 3), (x_gate, y_track, 2)])
             x_drain = snap(unit.strap.right - 0.3)
+            y_track = track[drain_track[side]]
             draw.path([(x_drain, unit.middle, 2), (x_drain, unit.middle, 3),
-                       (x_drain, drain_track[side], 3), (x_drain, drain_track[side], 2)])
-            spans[track.index(gate_track[side])].append(x_gate)
-            spans[track.index(drain_track[side])].append(x_drain)
+                       (x_drain, y_track, 3), (x_drain, y_track, 2)])
+            spans[gate_track[side]].append(x_gate)
+            spans[drain_track[side]].append(x_drain)
 
     left = min(u.bbox.left for side, u in pmos + nmos)
     right = max(u.bbox.right for side, u in pmos + nmos)
@@ -621,46 +630,64 @@ def build_pair(draw, sizes, rail_top):
     draw.box("NWell", left - 0.6, y_p - 0.45, right + 0.6, y_bus + 0.8)
 
     # ---------------------------------------------------------------------------
-    # row ends: gate joins and drain resistors
+    # row ends: g_n join and drain resistors
     # ---------------------------------------------------------------------------
+    x_join = snap(right + 0.8)
+    draw.path([(x_join, track["gn_n"], 2), (x_join, track["gn_n"], 3), (x_join, track["gp_n"], 3),
+               (x_join, track["gp_n"], 2)])
+    spans["gn_n"].append(x_join)
+    spans["gp_n"].append(x_join)
+
+    def drain_resistor(name, y, inner_x, sign):
+        rs = size(name)
+        body, width = microns(rs["l"]), microns(rs["w"])
+        if sign < 0:
+            resistor = Rppd(draw, rs, inner_x - 0.28, y - width / 2, rotation=1)
+        else:
+            resistor = Rppd(draw, rs, inner_x + 0.28 + body, y - width / 2, rotation=1)
+        heads = sorted(resistor.ends, key=lambda h: h.left)
+        inner, outer = (heads[1], heads[0]) if sign < 0 else (heads[0], heads[1])
+        draw.stack(inner.center().x, y, 1, 2)
+        spans[[k for k, v in track.items() if v == y][0]].append(inner.center().x)
+        return outer, resistor.bbox
+
     ends = {}
-    for side, sign in (("p", -1), ("n", 1)):
-        edge = left if side == "p" else right
-        x_gate = snap(edge + sign * 0.8)
-        draw.path([(x_gate, gn_row[side], 2), (x_gate, gn_row[side], 3), (x_gate, gp_row[side], 3),
-                   (x_gate, gp_row[side], 2)])
-        spans[track.index(gn_row[side])].append(x_gate)
-        spans[track.index(gp_row[side])].append(x_gate)
-        outer = []
-        for name, y in (("xrs_n" + side, dn[side]), ("xrs_p" + side, dp[side])):
-            rs = size(name)
-            body = microns(rs["l"])
-            width = microns(rs["w"])
-            inner_x = snap(x_gate + sign * 1.0)
-            if side == "p":
-                resistor = Rppd(draw, rs, inner_x - 0.28, y - width / 2, rotation=1)
-            else:
-                resistor = Rppd(draw, rs, inner_x + 0.28 + body, y - width / 2, rotation=1)
-            heads = sorted(resistor.ends, key=lambda h: h.left)
-            inner, far = (heads[1], heads[0]) if side == "p" else (heads[0], heads[1])
-            draw.stack(inner.center().x, y, 1, 2)
-            spans[track.index(y)].append(inner.center().x)
-            outer.append(far)
-        x_res = snap(outer[0].center().x)
-        draw.box("Metal1", x_res - 0.15, dn[side], x_res + 0.15, dp[side])
-        draw.stack(x_res, dp[side], 1, 3)
-        ends[side] = {"gate": x_gate, "res": x_res, "res_y": dp[side],
-                      "edge": min(h.left for h in outer) if side == "p" else max(h.right for h in outer)}
+    inner_x = snap(left - 1.0)
+    outer_np, box_np = drain_resistor("xrs_np", track["dn_p"], inner_x, -1)
+    outer_pp, box_pp = drain_resistor("xrs_pp", track["dp_p"], inner_x, -1)
+    x_res = snap(outer_np.center().x)
+    draw.box("Metal1", x_res - 0.15, track["dn_p"], x_res + 0.15, track["dp_p"])
+    draw.stack(x_res, track["dp_p"], 1, 3)
+    ends["p"] = {"res": x_res, "res_y": track["dp_p"], "edge": min(box_np.left, box_pp.left)}
 
-    for k, xs in spans.items():
-        draw.wire(2, min(xs), track[k], max(xs), track[k])
+    # side N drains sit two tracks apart, so their resistors are staggered
+    inner_x = snap(x_join + 1.0)
+    outer_nn, box_nn = drain_resistor("xrs_nn", track["dn_n"], inner_x, 1)
+    outer_pn, box_pn = drain_resistor("xrs_pn", track["dp_n"], snap(box_nn.right + 1.0), 1)
+    x_first, x_res = snap(outer_nn.center().x), snap(outer_pn.center().x)
+    y_over = snap(box_pn.top + 0.5)
+    draw.box("Metal1", x_first - 0.15, track["dn_n"], x_first + 0.15, y_over + 0.15)
+    draw.box("Metal1", x_first - 0.15, y_over - 0.15, x_res + 0.15, y_over + 0.15)
+    draw.box("Metal1", x_res - 0.15, track["dp_n"], x_res + 0.15, y_over + 0.15)
+    draw.stack(x_res, y_over, 1, 3)
+    ends["n"] = {"res": x_res, "res_y": y_over, "edge": max(box_nn.right, box_pn.right)}
+
+    for name, xs in spans.items():
+        draw.wire(2, min(xs), track[name], max(xs), track[name])
+
+    # gate risers through gaps of the PMOS row near its centre
+    slots = [unit for side, unit in pmos]
+    middle = len(slots) // 2
+    gaps = [snap((slots[k].bbox.right + slots[k + 1].bbox.left) / 2) for k in range(len(slots) - 1)]
+    riser_x = {"g_n": gaps[middle - 2], "g_p": gaps[middle]}
+    riser_y = {"g_n": track["gp_n"], "g_p": track["g_p"]}
 
     # ---------------------------------------------------------------------------
-    # gate bias and sense resistors, vm ends joined on the right
+    # gate bias and sense resistors, vm ends joined in the middle
     # ---------------------------------------------------------------------------
     # Rows interleave both kinds and both sides; each kind keeps its centroid
     # at the middle of the group.
-    x_vm = 10.0
+    x_vm = -0.28
     y = snap(y_bus + 0.8 + 0.8)
     rows = {}
     for name in ("xrsense_p", "xrb_n", "xrb_p", "xrsense_n"):
@@ -678,7 +705,7 @@ def build_pair(draw, sizes, rail_top):
     # ---------------------------------------------------------------------------
     # capacitors: Cvm_l, Cc_n, Cc_p, Cvm_h
     # ---------------------------------------------------------------------------
-    lines = ["vss", "res_p", "res_n", "g_p", "g_n", "vm"]
+    lines = ["vss", "res_p", "res_n", "vm"]
     line = {name: snap(group_top + 0.6 + 0.8 * k) for k, name in enumerate(lines)}
     caps = {}
     plate_y = snap(line["vm"] + 0.8 + 0.61 + 0.31)
@@ -690,31 +717,40 @@ def build_pair(draw, sizes, rail_top):
         caps[name] = Mim(draw, size(name), cursor + 0.6, plate_y + 0.6)
         cursor += width + 1.0
 
-    def riser(x, y_line, target, landing):
+    def riser(x, y_line, target):
         draw.path([(x, y_line, 4), (x, y_line, 3), (x, target, 3), (x, target, 4)])
 
-    def top_pin(name, y_line):
-        cap = caps[name]
-        pin = cap.top("down", snap(cap.plate.center().x - 3.0))
+    def top_pin(name, x, y_line):
+        pin = caps[name].top("down", x)
         if y_line is not None:
-            riser(pin.x, y_line, pin.y, pin)
+            riser(pin.x, y_line, pin.y)
         return pin
 
     def bottom_pin(name, y_line):
         cap = caps[name]
-        pin = cap.bottom(snap(cap.plate.center().x + 3.0), cap.plate.bottom + 0.3)
-        if y_line is not None:
-            riser(pin.x, y_line, pin.y, pin)
+        pin = cap.bottom(snap(cap.plate.center().x + 5.0), cap.plate.bottom + 0.3)
+        riser(pin.x, y_line, pin.y)
         return pin
 
     spans = {name: [] for name in lines}
-    spans["vm"] += [top_pin("xcvm_l", line["vm"]).x, bottom_pin("xcvm_h", line["vm"]).x]
+    spans["vm"] += [top_pin("xcvm_l", snap(caps["xcvm_l"].plate.center().x - 3.0), line["vm"]).x,
+                    bottom_pin("xcvm_h", line["vm"]).x]
     spans["vss"].append(bottom_pin("xcvm_l", line["vss"]).x)
-    spans["g_n"].append(top_pin("xcc_n", line["g_n"]).x)
     spans["res_p"].append(bottom_pin("xcc_n", line["res_p"]).x)
-    spans["g_p"].append(top_pin("xcc_p", line["g_p"]).x)
     spans["res_n"].append(bottom_pin("xcc_p", line["res_n"]).x)
-    vddi_pin = top_pin("xcvm_h", None)
+
+    # gates straight up to their coupling capacitors, with Rb on the way
+    for net, cap, rb in (("g_n", "xcc_n", "xrb_n"), ("g_p", "xcc_p", "xrb_p")):
+        x = riser_x[net]
+        pin = top_pin(cap, x, None)
+        draw.path([(x, riser_y[net], 2), (x, riser_y[net], 3), (x, pin.y, 3), (x, pin.y, 4)])
+        head = rows[rb]["far"]
+        y = rows[rb]["y"]
+        draw.stack(snap(head.center().x), y, 1, 4)
+        draw.stack(x, y, 3, 4)
+        draw.wire(4, head.center().x, y, x, y)
+
+    vddi_pin = top_pin("xcvm_h", snap(caps["xcvm_h"].plate.center().x - 3.0), None)
     draw.path([(vddi_pin.x, y_bus + 0.25, 1), (vddi_pin.x, y_bus + 0.25, 3),
                (vddi_pin.x, vddi_pin.y, 3), (vddi_pin.x, vddi_pin.y, 4)])
 
@@ -724,23 +760,16 @@ def build_pair(draw, sizes, rail_top):
                (x_bar, line["vm"], 3), (x_bar, line["vm"], 4)])
     spans["vm"].append(x_bar)
 
-    # row ends to the side risers on Metal4
-    x_side = {"g_p": ends["p"]["gate"], "g_n": ends["n"]["gate"],
-              "res_p": ends["p"]["res"], "res_n": ends["n"]["res"]}
-    for name, net in (("xrsense_p", "res_p"), ("xrb_n", "g_n"), ("xrb_p", "g_p"), ("xrsense_n", "res_n")):
+    # sense resistors to the resonator risers at the row ends
+    for name, net, side in (("xrsense_p", "res_p", "p"), ("xrsense_n", "res_n", "n")):
         head = rows[name]["far"]
         x, y = snap(head.center().x), rows[name]["y"]
         draw.stack(x, y, 1, 4)
-        draw.wire(4, x, y, x_side[net], y)
-    for net in ("g_p", "g_n", "res_p", "res_n"):
-        side = "p" if net.endswith("p") else "n"
-        y_start = track[4 if net == "g_p" else 5] if net.startswith("g") else ends[side]["res_y"]
-        draw.path([(x_side[net], y_start, 3), (x_side[net], line[net], 3), (x_side[net], line[net], 4)])
-        for name in rows:
-            if rows[name]["y"] and (name.endswith("_" + side)) and \
-                    ((net.startswith("g") and "rb" in name) or (net.startswith("res") and "sense" in name)):
-                draw.stack(x_side[net], rows[name]["y"], 3, 4)
-        spans[net].append(x_side[net])
+        draw.wire(4, x, y, ends[side]["res"], y)
+        draw.stack(ends[side]["res"], y, 3, 4)
+        draw.path([(ends[side]["res"], ends[side]["res_y"], 3), (ends[side]["res"], line[net], 3),
+                   (ends[side]["res"], line[net], 4)])
+        spans[net].append(ends[side]["res"])
 
     # vss riser from the rail
     x_vss = snap(ends["p"]["edge"] - 1.0)
@@ -752,7 +781,7 @@ def build_pair(draw, sizes, rail_top):
         draw.wire(4, min(xs), line[name], max(xs), line[name])
 
     return {"y_bus": y_bus, "y_p": y_p, "left": left, "right": right, "ends": ends,
-            "track": track, "x_vss": x_vss, "line": line, "x_bar": x_bar, "vddi_x": vddi_pin.x,
+            "track": track, "x_vss": x_vss, "line": line, "x_bar": x_bar,
             "top": max(c.plate.top for c in caps.values()),
             "cap_left": min(c.plate.left for c in caps.values()),
             "cap_right": max(c.plate.right for c in caps.values())}
@@ -855,8 +884,8 @@ def main():
             ("vddi", 1, pya.DPoint(0, pair["y_bus"] + 0.25)),
             ("vddb", 2, pya.DPoint(pin_n["vddb"].x - 1.0, BAND_VDDB)),
             ("vss", 1, pya.DPoint(0, rail_top - 0.25)),
-            ("g_p", 2, pya.DPoint(0, pair["track"][2])),
-            ("g_n", 2, pya.DPoint(0, pair["track"][3])),
+            ("g_p", 2, pya.DPoint(0, pair["track"]["g_p"])),
+            ("g_n", 2, pya.DPoint(0, pair["track"]["gn_n"])),
             ("vm", 4, pya.DPoint(pair["x_bar"], pair["line"]["vm"]))):
         draw.label(level, name, point.x, point.y)
     for name, pin in (("clk_p", pin_p["out"]), ("clk_n", pin_n["out"])):

@@ -5,7 +5,11 @@ CONFIG  := signoff/daubar.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all steady test unit signoff clean
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: all steady test unit signoff layout layout-png clean
 
 all: steady
 
@@ -20,8 +24,15 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn core, rebuilt from the schematic sizes on every call
+layout:
+	$(KLAYOUT) -zz -r layout/core.py
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/png.py
 
 clean:
 	rm -rf build

@@ -31,6 +31,8 @@ TM_SPACE  = 1.64
 M5_SPACE  = 0.3
 BAND_PD   = -0.8     # core-wide lines under the cells
 BAND_VDDB = -1.6
+TRACK_PITCH = 1.4     # pair channel, wide for low coupling
+TRACK_WIDTH = 0.2
 
 
 def snap(value):
@@ -593,7 +595,7 @@ def build_pair(draw, sizes, rail_top):
     y_n = snap(rail_top + 0.5)
     nmos = unit_row(draw, sizes, "nmos", y_n)
     n_top = max(u.active.top for side, u in nmos)
-    track = {name: snap(n_top + 1.1 + 1.0 * k) for k, name in enumerate(order)}
+    track = {name: snap(n_top + 1.1 + TRACK_PITCH * k) for k, name in enumerate(order)}
     y_p = snap(track["gp_n"] + 1.1)
     pmos = unit_row(draw, sizes, "pmos", y_p)
     p_top = max(u.active.top for side, u in pmos)
@@ -673,7 +675,7 @@ def build_pair(draw, sizes, rail_top):
     ends["n"] = {"res": x_res, "res_y": y_over, "edge": max(box_nn.right, box_pn.right)}
 
     for name, xs in spans.items():
-        draw.wire(2, min(xs), track[name], max(xs), track[name])
+        draw.wire(2, min(xs), track[name], max(xs), track[name], TRACK_WIDTH)
 
     # gate risers through gaps of the PMOS row near its centre
     slots = [unit for side, unit in pmos]
@@ -864,6 +866,8 @@ def main():
     for side, pin in (("p", pin_p["in"]), ("n", pin_n["in"])):
         x = pair["ends"][side]["res"]
         draw.stack(x, pin.y, 3, 4)
+        y_res = pair["ends"][side]["res_y"]
+        draw.box("Metal3", x - 0.2, min(pin.y, y_res) - 0.2, x + 0.2, max(pin.y, y_res) + 0.2)
         draw.wire(4, pin.x, pin.y, x, pin.y)
 
     # vss rail between the buffers' own rails

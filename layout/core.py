@@ -249,8 +249,7 @@ class Placed:
         self.gate = mos.gate.transformed(self.trans)
         self.active = mos.active.transformed(self.trans)
         self.bbox = mos.bbox.transformed(self.trans)
-        self.rail = self.trans * pya.DPoint(0, mos.rail)
-        self.rail = self.rail.y
+        self.rail = (self.trans * pya.DPoint(0, mos.rail)).y
         self.middle = (self.trans * pya.DPoint(0, mos.middle)).y
         self.strap = mos.strap.transformed(self.trans) if mos.drains else None
 
@@ -656,7 +655,7 @@ def build_pair(draw, sizes, rail_top):
     ends = {}
     inner_x = snap(left - 1.0)
     outer_np, box_np = drain_resistor("xrs_np", track["dn_p"], inner_x, -1)
-    outer_pp, box_pp = drain_resistor("xrs_pp", track["dp_p"], inner_x, -1)
+    _, box_pp = drain_resistor("xrs_pp", track["dp_p"], inner_x, -1)
     x_res = snap(outer_np.center().x)
     draw.box("Metal1", x_res - 0.15, track["dn_p"], x_res + 0.15, track["dp_p"])
     draw.stack(x_res, track["dp_p"], 1, 3)

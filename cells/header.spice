@@ -7,16 +7,18 @@
 * ---------------------------------------------------------------------------
 * power-down decode
 * ---------------------------------------------------------------------------
-xmn_pdi  pd_b  pd  vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
-xmp_pdi  pd_b  pd  vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmn_pdi   pd_b    pd    vss  vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+xmp_pdi   pd_b    pd    vdd  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+xmn_pdo   pd_sw   pd_b  vss  vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1  $ drives the switch gates, so the pin sees a small load
+xmp_pdo   pd_sw   pd_b  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 
 * ---------------------------------------------------------------------------
 * core supply: power-down switch and pass device
 * ---------------------------------------------------------------------------
 * The switch stays in series with the pass device, because a wide PMOS
 * with its gate at VDD alone leaks about 1 uA at fast_hot_high_rc.
-xmp_sw    mid_i  pd    vdd    vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75
-xmp_pass  vddi   gate  mid_i  vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75
+xmp_sw    mid_i  pd_sw  vdd    vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75  $ 5 ohm
+xmp_pass  vddi   gate   mid_i  vdd  sg13_lv_pmos  w=152u  l=0.13u  ng=38  $ small gate, so the error amplifier slews it within the start time
 xcd_i     vddi   vss   cap_cmim  w=30u  l=30u  $ 1.4 pF
 
 * ---------------------------------------------------------------------------
@@ -35,20 +37,20 @@ xrs_pr   rep_p  rep  vss   rppd  w=0.5u  l=8.6u
 * then drives the pass device directly: it can rise to near VDD at the fast
 * corners and rails to VSS at the slow ones, where the replica falls short.
 * A PMOS copy fed from VDDI could not lift gate above VDDI.
-xmn_copy  copy_d  rep     vss   vss   sg13_lv_nmos  w=2.2u  l=0.3u  ng=1  $ equal to the replica NMOS
-xmp_fold  copy_d  copy_d  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=2
-xmp_mir   gate    copy_d  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=2
-xmp_ref   ref_d   bias_p  vdd   vdd   sg13_lv_pmos  w=4u    l=1u    ng=2  $ reference current
+xmn_copy  copy_d  rep     vss   vss   sg13_lv_nmos  w=8.8u  l=0.3u  ng=4  $ four replica NMOS units
+xmp_fold  copy_d  copy_d  vdd   vdd   sg13_lv_pmos  w=16u   l=0.5u  ng=8  $ short channel keeps the mirror pole near 700 MHz
+xmp_mir   gate    copy_d  vdd   vdd   sg13_lv_pmos  w=16u   l=0.5u  ng=8
+xmp_ref   ref_d   bias_p  vdd   vdd   sg13_lv_pmos  w=2u    l=0.5u  ng=1  $ reference current
 xmn_ref   ref_d   ref_d   vss   vss   sg13_lv_nmos  w=2u    l=1u    ng=1
-xmn_sink  gate    ref_d   vss   vss   sg13_lv_nmos  w=2u    l=1u    ng=1
+xmn_sink  gate    ref_d   vss   vss   sg13_lv_nmos  w=8u    l=1u    ng=4  $ four times the reference: the gate slews within the start time
 xcm       gate    vddi    cap_cmim  w=10u  l=10u  $ Miller compensation across the pass device
 xmp_off   gate    pd_b    vdd   vdd   sg13_lv_pmos  w=1u  l=0.13u  ng=1  $ pass device off
 
 * ---------------------------------------------------------------------------
 * buffer supply
 * ---------------------------------------------------------------------------
-xmhb_1  mid_b  pd  vdd    vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15  $ buffers draw a third of the core
-xmhb_2  vddb   pd  mid_b  vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15
+xmhb_1  mid_b  pd_sw  vdd    vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15  $ buffers draw a third of the core
+xmhb_2  vddb   pd_sw  mid_b  vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15
 xcdb    vddb   vss  cap_cmim  w=50u  l=50u  $ 3.8 pF: lowers the supply impedance the clock drivers see
 
 .ends daubar_header

@@ -23,8 +23,8 @@ xmp_p1  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10  $ 2x the
 xmp_p2  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_p3  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_p4  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xrs_np  drain_n_p  res_p  vss  rppd  w=2.5u  l=2.05u  $ 227 ohm bounds the peak current
-xrs_pp  drain_p_p  res_p  vss  rppd  w=2.5u  l=2.05u
+xrs_np  drain_n_p  res_p  vss  rppd  w=2.5u  l=1.6u  $ 227 ohm bounds the peak current
+xrs_pp  drain_p_p  res_p  vss  rppd  w=2.5u  l=1.6u
 
 * ---------------------------------------------------------------------------
 * side N inverter, drives res_n
@@ -37,8 +37,8 @@ xmp_n1  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_n2  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_n3  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_n4  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xrs_nn  drain_n_n  res_n  vss  rppd  w=2.5u  l=2.05u
-xrs_pn  drain_p_n  res_n  vss  rppd  w=2.5u  l=2.05u
+xrs_nn  drain_n_n  res_n  vss  rppd  w=2.5u  l=1.6u
+xrs_pn  drain_p_n  res_n  vss  rppd  w=2.5u  l=1.6u
 
 * ---------------------------------------------------------------------------
 * cross coupling and gate bias

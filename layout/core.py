@@ -542,9 +542,15 @@ def build_buffer(layout, sizes):
 
 
 # ---------------------------------------------------------------------------
-# Pair rows
+# Pair arrays
 # ---------------------------------------------------------------------------
-PATTERN = "pnnppnnp"     # both rows, with a dummy at each end
+# Each device type is two facing rows of four units with a dummy at each end,
+# and the rows swap the side pattern, so both sides share one centroid. The
+# channel between the rows carries both rows' gate and drain tracks.
+LOWER   = "pnnp"
+UPPER   = "nppn"
+CHANNEL = ["g_n", "d_p", "d_n", "g_p"]     # bottom to top
+INSET   = {False: 0.3, True: 1.0}          # riser distance from a unit edge, lower and upper row
 
 
 def dummy_size(size):
@@ -552,32 +558,84 @@ def dummy_size(size):
     return {"w": "%gu" % (2 * finger), "l": size["l"], "ng": "2"}
 
 
-def unit_row(draw, sizes, kind, y, stub=0.5):
-    # dummies and units of both sides, centred on x = 0
-    layout = draw.layout
+def unit_row(draw, cells, sizes, kind, pattern, count, y, mirror):
+    # dummies and units of both sides, centred on x = 0, active from y upwards
     prefix = "xmn_" if kind == "nmos" else "xmp_"
-    count = {"p": 0, "n": 0}
+
+    def mos(name, size, dummy=False):
+        if name not in cells:
+            cells[name] = Mos(draw.layout, name, kind, size, dummy=dummy)
+        return cells[name]
+
     slots = []
-    for side in PATTERN:
+    for side in pattern:
         count[side] += 1
         name = "%s%s%d" % (prefix, side, count[side])
-        slots.append((side, Mos(layout, "mos_" + name[1:], kind, sizes[("daubar_pair", name)], stub=stub)))
-    dummy = Mos(layout, "mos_%s_dummy" % kind, kind, dummy_size(sizes[("daubar_pair", prefix + "p1")]),
-                dummy=True, stub=stub)
+        slots.append((side, mos("mos_" + name[1:], sizes[("daubar_pair", name)])))
+    dummy = mos("mos_%s_dummy" % kind, dummy_size(sizes[("daubar_pair", prefix + "p1")]), dummy=True)
     slots = [("dummy", dummy)] + slots + [("dummy", dummy)]
     gap = 0.6
     total = sum(m.width for side, m in slots) + gap * (len(slots) - 1)
     cursor = -total / 2
     placed = []
-    for side, mos in slots:
-        x = cursor - mos.bbox.left
-        if kind == "nmos":
-            unit = Placed(draw, mos, x, y - mos.active.bottom)
+    for side, m in slots:
+        x = cursor - m.bbox.left
+        if mirror:
+            unit = Placed(draw, m, x, y + m.active.top, mirror=True)
         else:
-            unit = Placed(draw, mos, x, y + mos.active.top, mirror=True)
+            unit = Placed(draw, m, x, y - m.active.bottom)
         placed.append((side, unit))
-        cursor += mos.width + gap
+        cursor += m.width + gap
     return placed
+
+
+def unit_array(draw, cells, sizes, kind, y_rail):
+    # lower row standing on the rail at y_rail, upper row mirrored over the channel
+    count = {"p": 0, "n": 0}
+    lower = unit_row(draw, cells, sizes, kind, LOWER, count, snap(y_rail + 0.5), False)
+    top = max(u.active.top for side, u in lower)
+    track = {name: snap(top + 1.1 + TRACK_PITCH * k) for k, name in enumerate(CHANNEL)}
+    upper = unit_row(draw, cells, sizes, kind, UPPER, count, snap(track[CHANNEL[-1]] + 1.1), True)
+    rail = snap(max(u.active.top for side, u in upper) + 0.5)
+
+    # Side P reaches its drain track from the left of each unit and its gate
+    # track from the right, side N the other way round, so that both sides'
+    # tracks are mirror images. The upper row's risers are set in from the
+    # edges, clear of the lower row's.
+    spans = {name: [] for name in CHANNEL}
+    for mirror, row in ((False, lower), (True, upper)):
+        inset = INSET[mirror]
+        for side, unit in row:
+            if side == "dummy":
+                continue
+            low = max(unit.strap.left, unit.gate.left) + inset
+            high = min(unit.strap.right, unit.gate.right) - inset
+            x_drain, x_gate = (low, high) if side == "p" else (high, low)
+            x_drain, x_gate = snap(x_drain), snap(x_gate)
+            y_gate = unit.gate.center().y
+            draw.stack(x_gate, y_gate, 1, 3)
+            for x, y, name in ((x_gate, y_gate, "g_" + side), (x_drain, unit.middle, "d_" + side)):
+                draw.path([(x, y, 2), (x, y, 3), (x, track[name], 3), (x, track[name], 2)])
+                spans[name].append(x)
+
+    # dummies of both rows joined across the channel at each end
+    units = lower + upper
+    for k in (0, -1):
+        low, high = lower[k][1].gate, upper[k][1].gate
+        draw.box("Metal1", low.left, low.top, low.right, high.bottom)
+
+    return {"lower": lower, "upper": upper, "track": track, "spans": spans, "rail": rail,
+            "left": min(u.bbox.left for side, u in units), "right": max(u.bbox.right for side, u in units)}
+
+
+def free_column(arrays, reach):
+    # widest space between unit risers of both arrays, on both sides of the centre alike
+    xs = sorted(set(abs(x) for array in arrays for x_list in array["spans"].values() for x in x_list
+                    if 0.5 < abs(x) < reach))
+    width, low, high = max((b - a, a, b) for a, b in zip(xs, xs[1:]))
+    if width < 2 * (0.15 + 0.21 + 0.2):
+        raise RuntimeError("no free column for the gate risers")
+    return snap((low + high) / 2)
 
 
 def build_pair(draw, sizes, rail_top):
@@ -585,63 +643,29 @@ def build_pair(draw, sizes, rail_top):
         return sizes[("daubar_pair", name)]
 
     # ---------------------------------------------------------------------------
-    # unit rows and the channel between them
+    # NMOS and PMOS arrays
     # ---------------------------------------------------------------------------
-    # Each gate track lies next to drains of the other side, which swing in
-    # phase with it, so the long tracks add no Miller load between the gates.
-    # NMOS verticals end at or below g_p, PMOS verticals at or above it.
-    order = ["gn_n", "dn_p", "dn_n", "g_p", "dp_n", "dp_p", "gp_n"]
-    y_n = snap(rail_top + 0.5)
-    nmos = unit_row(draw, sizes, "nmos", y_n)
-    n_top = max(u.active.top for side, u in nmos)
-    track = {name: snap(n_top + 1.1 + TRACK_PITCH * k) for k, name in enumerate(order)}
-    y_p = snap(track["gp_n"] + 1.1)
-    pmos = unit_row(draw, sizes, "pmos", y_p)
-    p_top = max(u.active.top for side, u in pmos)
-    y_bus = snap(p_top + 0.5)
+    cells = {}
+    nmos = unit_array(draw, cells, sizes, "nmos", rail_top)
+    rail_n = nmos["rail"]
+    left_n, right_n = nmos["left"], nmos["right"]
+    tap_strip(draw, left_n - 0.3, right_n + 0.3, rail_n, rail_n + 0.5, well=False)
 
-    spans = {name: [] for name in order}
-    for row, gate_track, drain_track in ((nmos, {"p": "g_p", "n": "gn_n"}, {"p": "dn_p", "n": "dn_n"}),
-                                         (pmos, {"p": "g_p", "n": "gp_n"}, {"p": "dp_p", "n": "dp_n"})):
-        for side, unit in row:
-            if side == "dummy":
-                continue
-            x_gate = snap(unit.gate.left + 0.3)
-            y_gate = unit.gate.center().y
-            y_track = track[gate_track[side]]
-            draw.stack(x_gate, y_gate, 1, 3)
-            near = [x for x in spans[gate_track[side]] if abs(x - x_gate) < 0.5]
-            if near:
-                # share the landing of the opposite row's gate
-                draw.path([(x_gate, y_gate, 3), (x_gate, y_track, 3), (near[0], y_track, 3)])
-            else:
-                draw.path([(x_gate, y_gate, 3), (x_gate, y_track, 3), (x_gate, y_track, 2)])
-            x_drain = snap(unit.strap.right - 0.3)
-            y_track = track[drain_track[side]]
-            draw.path([(x_drain, unit.middle, 2), (x_drain, unit.middle, 3),
-                       (x_drain, y_track, 3), (x_drain, y_track, 2)])
-            spans[gate_track[side]].append(x_gate)
-            spans[drain_track[side]].append(x_drain)
-
-    left = min(u.bbox.left for side, u in pmos + nmos)
-    right = max(u.bbox.right for side, u in pmos + nmos)
-
-    # rails, ties and the well
+    rail_l = snap(rail_n + 0.5 + 1.0 + 0.3 + 0.5)
+    pmos = unit_array(draw, cells, sizes, "pmos", rail_l)
+    y_bus = pmos["rail"]
+    left, right = pmos["left"], pmos["right"]
+    tap_strip(draw, left - 0.3, right + 0.3, rail_l - 0.5, rail_l, well=True)
     tap_strip(draw, left - 0.3, right + 0.3, y_bus, y_bus + 0.5, well=True)
-    draw.box("NWell", left - 0.6, y_p - 0.45, right + 0.6, y_bus + 0.8)
+    draw.box("NWell", left - 0.6, rail_l - 0.8, right + 0.6, y_bus + 0.8)
 
     # ---------------------------------------------------------------------------
-    # row ends: g_n join and drain resistors
+    # drain resistors at the channel ends, outer heads joined to the res nets
     # ---------------------------------------------------------------------------
-    x_join = snap(right + 0.8)
-    draw.path([(x_join, track["gn_n"], 2), (x_join, track["gn_n"], 3), (x_join, track["gp_n"], 3),
-               (x_join, track["gp_n"], 2)])
-    spans["gn_n"].append(x_join)
-    spans["gp_n"].append(x_join)
-
-    def drain_resistor(name, y, inner_x, sign):
+    def drain_resistor(name, array, track, inner_x, sign):
         rs = size(name)
         body, width = microns(rs["l"]), microns(rs["w"])
+        y = array["track"][track]
         if sign < 0:
             resistor = Rppd(draw, rs, inner_x - 0.28, y - width / 2, rotation=1)
         else:
@@ -649,39 +673,39 @@ def build_pair(draw, sizes, rail_top):
         heads = sorted(resistor.ends, key=lambda h: h.left)
         inner, outer = (heads[1], heads[0]) if sign < 0 else (heads[0], heads[1])
         draw.stack(inner.center().x, y, 1, 2)
-        spans[[k for k, v in track.items() if v == y][0]].append(inner.center().x)
-        return outer, resistor.bbox
+        draw.stack(outer.center().x, y, 1, 3)
+        array["spans"][track].append(inner.center().x)
+        return pya.DPoint(snap(outer.center().x), y), resistor.bbox
 
     ends = {}
-    inner_x = snap(left - 1.0)
-    outer_np, box_np = drain_resistor("xrs_np", track["dn_p"], inner_x, -1)
-    _, box_pp = drain_resistor("xrs_pp", track["dp_p"], inner_x, -1)
-    x_res = snap(outer_np.center().x)
-    draw.box("Metal1", x_res - 0.15, track["dn_p"], x_res + 0.15, track["dp_p"])
-    draw.stack(x_res, track["dp_p"], 1, 3)
-    ends["p"] = {"res": x_res, "res_y": track["dp_p"], "edge": min(box_np.left, box_pp.left)}
+    for side, sign, track in (("p", -1, "d_p"), ("n", 1, "d_n")):
+        edge_n = left_n - 1.0 if sign < 0 else right_n + 1.0
+        edge_p = left - 1.0 if sign < 0 else right + 1.0
+        head_n, box_n = drain_resistor("xrs_n" + side, nmos, track, snap(edge_n), sign)
+        head_p, box_p = drain_resistor("xrs_p" + side, pmos, track, snap(edge_p), sign)
+        draw.wire(3, head_n.x, head_n.y, head_p.x, head_n.y)
+        draw.wire(3, head_p.x, head_n.y, head_p.x, head_p.y)
+        edge = min(box_n.left, box_p.left) if sign < 0 else max(box_n.right, box_p.right)
+        ends[side] = {"res": head_p.x, "res_y": head_p.y, "edge": edge}
 
-    # side N drains sit two tracks apart, so their resistors are staggered
-    inner_x = snap(x_join + 1.0)
-    outer_nn, box_nn = drain_resistor("xrs_nn", track["dn_n"], inner_x, 1)
-    outer_pn, box_pn = drain_resistor("xrs_pn", track["dp_n"], snap(box_nn.right + 1.0), 1)
-    x_first, x_res = snap(outer_nn.center().x), snap(outer_pn.center().x)
-    y_over = snap(box_pn.top + 0.5)
-    draw.box("Metal1", x_first - 0.15, track["dn_n"], x_first + 0.15, y_over + 0.15)
-    draw.box("Metal1", x_first - 0.15, y_over - 0.15, x_res + 0.15, y_over + 0.15)
-    draw.box("Metal1", x_res - 0.15, track["dp_n"], x_res + 0.15, y_over + 0.15)
-    draw.stack(x_res, y_over, 1, 3)
-    ends["n"] = {"res": x_res, "res_y": y_over, "edge": max(box_nn.right, box_pn.right)}
+    # ---------------------------------------------------------------------------
+    # gate risers: Metal4 from the NMOS channel over both arrays, Metal3 above
+    # ---------------------------------------------------------------------------
+    riser_y = snap(y_bus + 1.05)
+    column = free_column((nmos, pmos), right_n - 0.5)
+    print("tracks", nmos["track"], pmos["track"], rail_n, rail_l, y_bus, left_n, right_n, left, right, column, ends)
+    riser_x = {"g_n": -column, "g_p": column}
+    for net, x in riser_x.items():
+        for array in (nmos, pmos):
+            draw.stack(x, array["track"][net], 2, 4)
+            array["spans"][net].append(x)
+        draw.wire(4, x, nmos["track"][net], x, riser_y)
 
-    for name, xs in spans.items():
-        draw.wire(2, min(xs), track[name], max(xs), track[name], TRACK_WIDTH)
-
-    # gate risers through gaps of the PMOS row near its centre
-    slots = [unit for side, unit in pmos]
-    middle = len(slots) // 2
-    gaps = [snap((slots[k].bbox.right + slots[k + 1].bbox.left) / 2) for k in range(len(slots) - 1)]
-    riser_x = {"g_n": gaps[middle - 2], "g_p": gaps[middle]}
-    riser_y = {"g_n": track["gp_n"], "g_p": track["g_p"]}
+    for array in (nmos, pmos):
+        for name, xs in array["spans"].items():
+            y = array["track"][name]
+            draw.wire(2, min(xs), y, max(xs), y, TRACK_WIDTH)
+    track = {"g_p": nmos["track"]["g_p"], "g_n": nmos["track"]["g_n"]}
 
     # ---------------------------------------------------------------------------
     # gate bias and sense resistors, vm ends joined in the middle
@@ -744,7 +768,7 @@ def build_pair(draw, sizes, rail_top):
     for net, cap, rb in (("g_n", "xcc_n", "xrb_n"), ("g_p", "xcc_p", "xrb_p")):
         x = riser_x[net]
         pin = top_pin(cap, x, None)
-        draw.path([(x, riser_y[net], 2), (x, riser_y[net], 3), (x, pin.y, 3), (x, pin.y, 4)])
+        draw.path([(x, riser_y, 4), (x, riser_y, 3), (x, pin.y, 3), (x, pin.y, 4)])
         head = rows[rb]["far"]
         y = rows[rb]["y"]
         draw.stack(snap(head.center().x), y, 1, 4)
@@ -781,7 +805,7 @@ def build_pair(draw, sizes, rail_top):
     for name, xs in spans.items():
         draw.wire(4, min(xs), line[name], max(xs), line[name])
 
-    return {"y_bus": y_bus, "y_p": y_p, "left": left, "right": right, "ends": ends,
+    return {"y_bus": y_bus, "left": left, "right": right, "ends": ends,
             "track": track, "x_vss": x_vss, "line": line, "x_bar": x_bar,
             "top": max(c.plate.top for c in caps.values()),
             "cap_left": min(c.plate.left for c in caps.values()),
@@ -888,7 +912,7 @@ def main():
             ("vddb", 2, pya.DPoint(pin_n["vddb"].x - 1.0, BAND_VDDB)),
             ("vss", 1, pya.DPoint(0, rail_top - 0.25)),
             ("g_p", 2, pya.DPoint(0, pair["track"]["g_p"])),
-            ("g_n", 2, pya.DPoint(0, pair["track"]["gn_n"])),
+            ("g_n", 2, pya.DPoint(0, pair["track"]["g_n"])),
             ("vm", 4, pya.DPoint(pair["x_bar"], pair["line"]["vm"]))):
         draw.label(level, name, point.x, point.y)
     for name, pin in (("clk_p", pin_p["out"]), ("clk_n", pin_n["out"])):

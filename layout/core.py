@@ -693,7 +693,6 @@ def build_pair(draw, sizes, rail_top):
     # ---------------------------------------------------------------------------
     riser_y = snap(y_bus + 1.05)
     column = free_column((nmos, pmos), right_n - 0.5)
-    print("tracks", nmos["track"], pmos["track"], rail_n, rail_l, y_bus, left_n, right_n, left, right, column, ends)
     riser_x = {"g_n": -column, "g_p": column}
     for net, x in riser_x.items():
         for array in (nmos, pmos):

@@ -23,8 +23,8 @@ xmp_p1  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10  $ 2x the
 xmp_p2  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_p3  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_p4  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xrs_np  drain_n_p  res_p  vss  rppd  w=2.5u  l=1.6u  $ 180 ohm: at 227 ohm the drawn drain net's pole cost 0.45 ohm of negres
-xrs_pp  drain_p_p  res_p  vss  rppd  w=2.5u  l=1.6u
+xrs_np  drain_n_p  res_p  vss  rppd  w=2.5u  l=1.3u  $ 150 ohm: at 227 ohm the drawn drain net's pole cost 0.45 ohm of negres
+xrs_pp  drain_p_p  res_p  vss  rppd  w=2.5u  l=1.3u
 
 * ---------------------------------------------------------------------------
 * side N inverter, drives res_n
@@ -37,16 +37,16 @@ xmp_n1  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_n2  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_n3  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
 xmp_n4  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xrs_nn  drain_n_n  res_n  vss  rppd  w=2.5u  l=1.6u
-xrs_pn  drain_p_n  res_n  vss  rppd  w=2.5u  l=1.6u
+xrs_nn  drain_n_n  res_n  vss  rppd  w=2.5u  l=1.3u
+xrs_pn  drain_p_n  res_n  vss  rppd  w=2.5u  l=1.3u
 
 * ---------------------------------------------------------------------------
 * cross coupling and gate bias
 * ---------------------------------------------------------------------------
 xcc_p  g_p  res_n  cap_cmim  w=18u  l=18u  $ 0.49 pF
 xcc_n  g_n  res_p  cap_cmim  w=18u  l=18u
-xrb_p  g_p  vm  vss  rppd  w=1u  l=1.86u  $ 520 ohm: latch margin 0.7 dB at fast_cold_high_rc, high range
-xrb_n  g_n  vm  vss  rppd  w=1u  l=1.86u
+xrb_p  g_p  vm  vss  rppd  w=1u  l=1.62u  $ 470 ohm: latch margin 1.6 dB at fast_cold_high_rc, high range
+xrb_n  g_n  vm  vss  rppd  w=1u  l=1.62u
 
 * ---------------------------------------------------------------------------
 * common-mode sense and VM

@@ -2,30 +2,42 @@
 # Makefile   daubar benches and sign-off
 # ---------------------------------------------------------------------------
 CONFIG  := signoff/daubar.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all steady test unit signoff layout layout-png clean
+.PHONY: all setup steady test unit signoff layout layout-png clean
 
 all: steady
 
+# python packages the benches and tests import, where missing
+setup:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check "numpy>=2" pytest
+
 # steady bench at typical, both ranges
-steady:
+steady: setup layout
 	$(SIGNOFF) sim $(CONFIG) steady --corner typical --samples 0 \
 	  | grep -E '^steady typical' \
 	  | sed -E 's/.*(range_high=[0-9.]+).*pull_ppm=([^,]*).*swing_mvpp=([^,]*).*idd_ma=([^,]*).*/\1  pull \2 ppm  swing \3 mVpp  supply \4 mA/'
 
 test: unit signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
-	$(SIGNOFF) run $(CONFIG)
+# every configuration runs, and the target fails if any of them failed
+signoff: setup layout
+	@status=0; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # drawn core, rebuilt from the schematic sizes on every call
 layout:

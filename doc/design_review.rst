@@ -123,8 +123,106 @@ The plan's feasible point at slow_cold_low_rc (Gside 6.8 mS in the low range
 from a typical core current of 0.8 mA) needs a gm/Id near 68 per volt at
 slow_cold, which no device reaches. The self-biased pair's current falls
 about four times from typical to slow_cold, and the supply-current rows cap
-the typical core current near 2.4 mA in the high range. The first cut reaches
+the typical core current near 2.4 mA in the high range. The first cut reached
 4.9 mS at slow_cold_low_rc in the low range (CI sign-off run of commit
-2601d94, schematic). The row negres_low is therefore
-on the pending list with its best figure, and the attempts are recorded in
-the failure log.
+2601d94, schematic) and 2.03 ohm. This finding led to the revision of the
+architecture reviewed below, which holds the pair's current with a regulator.
+
+4. Findings on the revision
+===========================
+
+The revision (a regulated VDDI whose current follows a constant-gm
+reference, every pair unit in both ranges, no Rb legs, five new corners) was
+reviewed in three rounds and checked against trials with ideal elements. The
+table gives each finding with the part of the design that answers it and the
+row or run that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At the slow corners the starved pair's Gside does not rise in the
+       high range, so the high range gave no more negative resistance than
+       the low range where start-up is hardest.
+     - weakens the high range
+     - Rb legs dropped; the high range raises only the set current.
+     - project row negres_high at every corner
+   * - R11
+     - A tail cannot hold more than the pair draws at 1.08 V, so VDDI moved
+       117 mV over the pushing sweep in the high range.
+     - breaks pushing
+     - Answered by the regulator, which holds VDDI rather than a tail
+       current.
+     - row pushing in both ranges; the push bench prints the VDDI change
+   * - R12
+     - At the high range's tail limit I Rs reached 0.26 V at
+       fast_hot_high_rc, the triode edge that cost the first cut its swing.
+     - puts swing at risk
+     - The regulator caps the current at the fast corners, and Rs is
+       150 ohm.
+     - row swing at fast_hot_high_rc in both ranges, settled
+   * - R13
+     - A wide pass device with its gate at VDD leaks about 1 uA at
+       fast_hot_high_rc.
+     - puts idd_powerdown at risk
+     - A PMOS power-down switch stays in series with the pass device.
+     - row idd_powerdown at fast_hot_high_rc in both ranges
+   * - R14
+     - The steady run of 175 to 230 s would take CI past 30 minutes once
+       every row runs extracted.
+     - CI time
+     - The steady and push runs start from the IP's own operating point
+       with only the motional branch charged.
+     - the CI time in the README, from the run that made it
+   * - R15
+     - A tail sits in triode at 1.08 V at typical, so the high range was
+       voltage-limited and read 240 ppm of pushing.
+     - breaks pushing
+     - The header regulates VDDI from a replica inverter on VDDI.
+     - row pushing; the regulator loop in the loops bench; row start
+   * - R16
+     - The Rb legs' transmission gates follow the supply, so Rb and the
+       pull moved with it in the high range.
+     - breaks pushing
+     - Answered by dropping the legs (R18, R19).
+     - row pushing, high range
+   * - R17
+     - A setpoint hung from VDD through a current source cost the slow
+       corners up to a fifth of their negative resistance.
+     - breaks negres_low
+     - The replica runs from VDDI and the amplifier compares its current
+       with the reference current; at the slow corners in the high range
+       the amplifier rails and the pass device and switch drop about 20 mV.
+     - row negres_low at the slow corners; the start bench prints VDDI
+   * - R18
+     - At the slow corners the Rb legs only lowered Rb, which weakens the
+       high range.
+     - breaks negres_high
+     - Rb legs dropped; one Rb for both ranges.
+     - rows negres_high and latch_margin in both ranges
+   * - R19
+     - A leg switch at VM has too little gate drive at 1.08 V and loads the
+       gates when open.
+     - breaks negres_low
+     - Covered by the fix of R18.
+     - row negres_low at the slow corners
+   * - R20
+     - At VDDI near 1.03 V the pair swung nearly rail to rail, where the
+       pull follows VDDI and a describing function fails.
+     - model_pull at risk
+     - The regulator holds VDDI, so pushing does not rest on the mode. The
+       steady bench prints each output's peaks against VDDI, and the mode
+       is reported in the README.
+     - steady bench figures; row model_pull (later)
+   * - R21
+     - A PMOS diode and rppd reference moves its current about 40 percent
+       over the supply.
+     - breaks pushing and latch_margin
+     - A constant-gm (beta-multiplier) reference with a start-up device.
+     - rows pushing, latch_margin and start

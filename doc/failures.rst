@@ -2,11 +2,14 @@
 daubar failure log
 =====================
 
-Each design failure met so far is listed with its cause and fix. Figures are
-from the schematic, run with ``signoff sim`` at the corner named. Entries 1
-to 5 were run before the buffer was designed, with a small stand-in load of
-one MIM capacitor and one inverter on each resonator pin, so their figures
-differ slightly from the final ones in the README.
+Each design failure met so far is listed with its cause and fix. Figures
+were run with ``signoff sim`` at the corner named. Entries 1 to 8 belong to
+the first cut (self-biased pair, switched slice B, plain header) and are from
+its schematic. Entries 1 to 5 were run before the buffer was designed, with a
+small stand-in load of one MIM capacitor and one inverter on each resonator
+pin, so their figures differ slightly from that cut's README figures. Entries
+9 and later belong to the regulated pair; each says whether its figures are
+from the schematic or the extracted core.
 
 1. Negative resistance at slow_cold in the low range
 ====================================================
@@ -48,6 +51,12 @@ typical current, and the high range, with twice the core current, must stay
 under 3.0 mA with the buffers. The row stays on the pending list with its
 best figure until the architecture changes (for example a bias that holds the
 core current over corners).
+
+The architecture was then changed: the pair is fed from a regulated VDDI whose
+current follows a constant-gm reference, every unit is connected in both
+ranges, and the Rb legs are gone. The regulated pair reads 4.57 ohm at
+slow_cold_low_rc and 4.39 ohm at its weakest corner, fast_hot_high_rc, in the
+low range on the extracted core (entry 14).
 
 2. Split of 184 mV from unequal slices
 ======================================
@@ -104,7 +113,9 @@ and the effective capacitance of the pair both follow the supply.
        transient; not kept.
 
 The large-signal pushing therefore comes from the amplitude, not from the
-switch. The row stays on the pending list.
+switch. The regulated VDDI of the revised architecture removes it: the high
+range reads 1.9 ppm and the low range 11.8 ppm at typical on the extracted
+core, in the push bench of the first cut's form (uic start, 450 ns).
 
 6. Integration method and run time
 ==================================
@@ -178,3 +189,85 @@ keeps a larger Rb Cc than planned; its latch margin is still met (1.2 dB
 worst, at fast_cold_high_rc, in the CI sign-off run of commit 2601d94). A
 wider gate (attempt 1 of entry 5) would bring Rb to half; it is not fitted
 yet, because it also moves the high range's start-up and pushing figures.
+
+9. Error amplifier that could not lift the pass gate
+=====================================================
+
+The first regulator compared a PMOS copy of the replica, fed from VDDI, with
+the reference current and drove the pass gate directly. At the fast corners
+the pass device needs its gate near 0.86 to 0.91 V, above VDDI (0.85 to
+0.94 V), so the copy ran in triode and the loop settled with the replica at
+about twice its set current (19 uA against 10 uA at fast_cold_high_rc and
+35 uA against 15 uA at fast_hot_high_rc, low range, schematic). An NMOS copy
+of the replica NMOS now draws the replica current through a PMOS mirror fed
+from VDD, so the amplifier's output can rise to near VDD.
+
+10. Power-down current of the reference
+=======================================
+
+With PD high, the first bias block drew 2.25 uA at fast_hot_high_rc against
+the 2.0 uA row (pd bench, schematic). Of this, 1.39 uA was subthreshold
+current of the 80 um K device of the beta multiplier, whose drain the
+power-down pull-up held at VDD. A 2 um switch in its drain, off in power-down,
+stacks with it and brought the total to 0.87 uA.
+
+11. Start-up device that never let go
+=====================================
+
+A pull-up of 1 um by 2 um on the start-up node outran its turn-off device, so
+the start-up device kept injecting current and the reference ran at about
+1.9 times its design current (typical, low range, core current 1.0 mA in
+place of 0.56 mA, schematic). The pull-up is now a few uA, and the turn-off
+device is a half-size copy of the reference diode, so it sinks half the
+reference current whenever the reference runs.
+
+12. Slow start after power-down
+===============================
+
+The first regulator reached its settled VDDI 35 to 40 ns after PD was
+released at typical and about 60 ns at slow_cold_low_rc, against the 20 ns
+of the start row (schematic, start bench in draft form). The PD pin drove
+0.5 pF of switch gates through its 1 kohm source, the start-up pull-up gave
+1 uA, the 300 um pass gate slewed on a 12 uA sink, and the reference's 1 um
+devices loaded its own nodes. The switch gates now have their own PD buffer,
+the pass device is 152 um, the amplifier runs at four times the reference
+current, and the reference uses 0.5 um devices. Every corner then settles
+within 10 percent by 15.7 ns (slow_cold_low_rc, schematic).
+
+13. Regulator that rang at 110 MHz
+==================================
+
+Raising the amplifier current to eight times the replica with a 1 um mirror
+put 36 um2 of gate on a 14 uA diode node, a pole near 80 MHz, and VDDI rang
+at about 110 MHz for 25 ns after every start (schematic). Four replica units
+now feed a 16 um by 0.5 um diode, mirrored one to one, which keeps that pole
+near 700 MHz, and the start is free of ringing.
+
+14. Negative resistance lost to the drawn drain nets
+====================================================
+
+The first extraction of the drawn core read 3.71 ohm at fast_hot_high_rc in
+the low range against 4.23 ohm on the schematic, and about 0.5 ohm less at
+every corner. Removing the extracted capacitance net by net showed that the
+drain nets between each inverter and its drain resistor cost 0.72 ohm, the
+gate nets 0.44 ohm and the resonator nets 0.06 ohm: with 227 ohm of Rs, the
+drain capacitance puts a pole near the oscillation frequency. Most of the
+drain capacitance is the kit's own finger wiring inside each unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change
+     - Result, extracted, fast_hot_high_rc, low range
+   * - 1
+     - Rs 180 ohm.
+     - 4.16 ohm; latch margin 0.74 dB at fast_cold_high_rc, high range.
+   * - 2
+     - Pair drawn in two rows per device type, each Rs at the end of its
+       own drain track (drain nets 13 to 16 percent lighter).
+     - 4.23 ohm.
+   * - 3
+     - Rs 150 ohm and Rb 470 ohm (kept).
+     - 4.39 ohm; latch margin 1.59 dB.

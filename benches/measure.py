@@ -187,6 +187,8 @@ def phase_margin_deg(freq, loop):
     180 - |phase lag of -T| at |T| = 1. A loop that never reaches 0 dB has
     no crossing, and its margin is reported as 180."""
     magnitude = np.abs(loop)
+    if magnitude[0] >= 1.0 and loop[0].real > 0.0:
+        raise MeasureError("positive feedback above 0 dB at the bottom of the sweep")
     down = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
     up = np.nonzero((magnitude[:-1] < 1.0) & (magnitude[1:] >= 1.0))[0]
     if len(down) + len(up) == 0:
@@ -225,6 +227,13 @@ def negres(folder):
 SETTLE_TOLERANCE = 0.01
 
 
+def rail_margins(resp, resn, vddi):
+    """Closest approach of either output to VDDI and to VSS, in volts."""
+    below_vddi = min(np.min(vddi - resp), np.min(vddi - resn))
+    above_vss = min(np.min(resp), np.min(resn))
+    return below_vddi, above_vss
+
+
 def steady_figures(table, stop):
     """Figures of a steady run whose last 100 ns end at stop."""
     late = window(table, stop - 50e-9, stop)
@@ -243,24 +252,32 @@ def steady_figures(table, stop):
     figures["duty_pct"] = max(duties, key=lambda duty: abs(duty - 50.0))
     figures["clk_swing_pct"] = min(100.0 * np.ptp(last[name]) / supply for name in ("clkp", "clkn"))
     figures["idd_ma"] = 1e3 * time_average(last["scale"], last["idd"])
+    below_vddi, above_vss = rail_margins(last["resp"], last["resn"], last["vddi"])
+    figures["peak_below_vddi_mv"] = 1e3 * below_vddi
+    figures["peak_above_vss_mv"] = 1e3 * above_vss
+    figures["vddi_v"] = time_average(last["scale"], last["vddi"])
     return figures
 
 
 def steady(folder):
-    table = read_table(os.path.join(folder, "steady.dat"), ["vd", "supply", "idd", "clkp", "clkn"])
+    table = read_table(os.path.join(folder, "steady.dat"), ["resp", "resn", "vddi", "supply", "idd", "clkp", "clkn"])
+    table["vd"] = table["resp"] - table["resn"]
     return steady_figures(table, table["scale"][-1])
 
 
 def push(folder):
     pulls = []
+    vddi = []
     for level in ("low", "high"):
-        table = read_table(os.path.join(folder, f"push_{level}.dat"), ["vd"])
+        table = read_table(os.path.join(folder, f"push_{level}.dat"), ["vd", "vddi"])
         last = window(table, table["scale"][-1] - 100e-9, table["scale"][-1])
         pulls.append(pull_ppm(frequency(last["scale"], last["vd"])))
+        vddi.append(time_average(last["scale"], last["vddi"]))
     return {
         "push_ppm": abs(pulls[1] - pulls[0]) * 1e6 / (1e6 + pulls[0]),
         "pull_low_ppm": pulls[0],
         "pull_high_ppm": pulls[1],
+        "vddi_change_mv": 1e3 * (vddi[1] - vddi[0]),
     }
 
 
@@ -302,23 +319,105 @@ def powerdown(folder):
     }
 
 
+PD_RELEASE = 20e-9
+SETTLED_SPAN = 5e-9
+START_BAND = 0.1
+
+
+def settled_value(time, value, span):
+    """Mean over the last span of the record, which must itself be steady."""
+    keep = time >= time[-1] - span
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError(f"fewer than ten points in the last {span * 1e9:g} ns")
+    settled = time_average(time[keep], value[keep])
+    if settled == 0.0:
+        raise MeasureError("settles at zero")
+    if np.ptp(value[keep]) > 0.01 * abs(settled):
+        raise MeasureError(f"still moving over the last {span * 1e9:g} ns")
+    return settled
+
+
+def settling_time(time, value, band, span):
+    """Time from which value stays within band (a fraction) of its settled value."""
+    settled = settled_value(time, value, span)
+    excess = np.abs(value - settled) - band * abs(settled)
+    outside = np.nonzero(excess > 0)[0]
+    if len(outside) == 0:
+        return time[0]
+    k = outside[-1]
+    if time[k] >= time[-1] - span:
+        raise MeasureError(f"not within {100 * band:g} % before the last {span * 1e9:g} ns")
+    return time[k] + excess[k] / (excess[k] - excess[k + 1]) * (time[k + 1] - time[k])
+
+
+def start(folder):
+    table = read_table(os.path.join(folder, "start.dat"), ["vddi_low", "vddi_high", "icore_low", "icore_high"])
+    time = table["scale"]
+    delays = []
+    current = {}
+    for copy in ("low", "high"):
+        current[copy] = settled_value(time, table[f"icore_{copy}"], SETTLED_SPAN)
+        if current[copy] <= 0.0:
+            raise MeasureError(f"settled core current of the {copy} range copy is {current[copy]:.3g} A, not positive")
+        for name in (f"vddi_{copy}", f"icore_{copy}"):
+            settle = settling_time(time, table[name], START_BAND, SETTLED_SPAN)
+            if settle < PD_RELEASE:
+                raise MeasureError(f"{name} settled before PD was released")
+            delays.append(settle - PD_RELEASE)
+    return {
+        "start_ns": 1e9 * max(delays),
+        "icore_low_ma": 1e3 * current["low"],
+        "icore_high_ma": 1e3 * current["high"],
+        "range_ratio": current["low"] / current["high"],
+    }
+
+
+LOOPS = {
+    "cm": "pm_cm_deg",
+    "stage1": "pm_buffer1_deg",
+    "stage2": "pm_buffer2_deg",
+    "vddi": "pm_vddi_deg",
+    "vddi_1v08": "pm_vddi_1v08_deg",
+    "vddi_1v32": "pm_vddi_1v32_deg",
+    "ref": "pm_ref_deg",
+}
+
+
 def loops(folder):
-    names = ["latch", "cm", "stage1", "stage2"]
+    names = ["latch"] + list(LOOPS)
     table = read_table(os.path.join(folder, "loops.dat"), [f"{name}_{part}" for name in names for part in ("re", "im")])
     freq = table["scale"]
     loop = {name: table[f"{name}_re"] + 1j * table[f"{name}_im"] for name in names}
     figures = {
         "latch_margin_db": gain_margin_db(freq, loop["latch"]),
         "latch_peak_db": 20.0 * math.log10(np.abs(loop["latch"]).max()),
-        "pm_cm_deg": phase_margin_deg(freq, loop["cm"]),
-        "pm_buffer1_deg": phase_margin_deg(freq, loop["stage1"]),
-        "pm_buffer2_deg": phase_margin_deg(freq, loop["stage2"]),
     }
-    figures["pm_deg"] = min(value for name, value in figures.items() if name.startswith("pm_"))
+
+    # The reference's loop is positive feedback. At or above unity gain at
+    # the bottom of the sweep its operating point is not stable, and no
+    # phase margin describes it.
+    figures["ref_margin_db"] = -20.0 * math.log10(np.abs(loop["ref"]).max())
+    if loop["ref"][0].real <= 0.0:
+        raise MeasureError("the reference loop is not positive feedback at the bottom of the sweep")
+    if abs(loop["ref"][0]) >= 1.0:
+        raise MeasureError(f"reference loop gain {abs(loop['ref'][0]):.3g} at {freq[0]:.3g} Hz, not below 1")
+
+    for name, figure in LOOPS.items():
+        figures[figure] = phase_margin_deg(freq, loop[name])
+    figures["pm_deg"] = min(figures[figure] for figure in LOOPS.values())
     return figures
 
 
-BENCHES = {"negres": negres, "loops": loops, "steady": steady, "pd": powerdown, "quiet": quiet, "push": push, "rest": rest}
+BENCHES = {
+    "negres": negres,
+    "loops": loops,
+    "steady": steady,
+    "pd": powerdown,
+    "quiet": quiet,
+    "push": push,
+    "rest": rest,
+    "start": start,
+}
 
 
 def main(argv):

@@ -27,6 +27,12 @@ xres_h  high_p high_n  mbvd
 cl_hp   high_clk_p 0 50f
 cl_hn   high_clk_n 0 50f
 
+* The pass device's drain current is the core current. A device quantity
+* gives a vector over time only when it is saved, so both are listed here.
+.save v(xlow.vddi) v(xhigh.vddi)
+.save @n.xlow.xheader.xmp_pass.nsg13_lv_pmos[ids]
+.save @n.xhigh.xheader.xmp_pass.nsg13_lv_pmos[ids]
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -78,13 +78,16 @@ def test_envelope_of_a_growing_sine():
 # ---------------------------------------------------------------------------
 # steady figures
 # ---------------------------------------------------------------------------
-def steady_table(amplitude, duties, growth_time=None):
+def steady_table(amplitude, duties, growth_time=None, centres=(0.5, 0.5)):
     time = uneven_time(600e-9, start=490e-9)
     envelope = np.ones_like(time) if growth_time is None else np.exp((time - 490e-9) / growth_time)
     vd = amplitude * envelope * np.sin(2 * math.pi * F_TEST * time)
     return {
         "scale": time,
         "vd": vd,
+        "resp": centres[0] + vd / 2,
+        "resn": centres[1] - vd / 2,
+        "vddi": np.full_like(time, 1.0),
         "supply": np.full_like(time, 1.2),
         "idd": np.full_like(time, 2.5e-3),
         "clkp": square(time, duties[0]),
@@ -109,6 +112,24 @@ def test_steady_duty_takes_the_worse_output(duties):
 def test_steady_unsettled_swing_is_not_printed():
     figures = measure.steady_figures(steady_table(0.4, (50.0, 50.0), growth_time=2e-6), 600e-9)
     assert "swing_mvpp" not in figures
+
+
+@pytest.mark.parametrize("centres", [(0.53, 0.49), (0.49, 0.53)])
+def test_rail_margins_take_the_closer_output(centres):
+    figures = measure.steady_figures(steady_table(0.8, (50.0, 50.0), centres=centres), 600e-9)
+    assert figures["peak_below_vddi_mv"] == pytest.approx(70.0, abs=0.2)
+    assert figures["peak_above_vss_mv"] == pytest.approx(90.0, abs=0.2)
+    assert figures["vddi_v"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_rail_margins_follow_vddi_ripple():
+    time = uneven_time(20e-9)
+    phase = 2 * math.pi * F_TEST * time
+    resp = 0.5 + 0.4 * np.sin(phase)
+    vddi = 1.0 - 0.02 * np.sin(phase)
+    below_vddi, above_vss = measure.rail_margins(resp, 1.0 - resp, vddi)
+    assert below_vddi == pytest.approx(0.08, abs=2e-4)
+    assert above_vss == pytest.approx(0.1, abs=2e-4)
 
 
 def test_clock_swing_takes_the_smaller_output():
@@ -255,13 +276,221 @@ def test_rest_known_answer(tmp_path, monkeypatch, capsys):
     assert printed["growth_db"] == pytest.approx(20 * math.log10(math.exp(2.0 - start_exponent)), abs=0.3)
 
 
-@pytest.mark.parametrize("order", [(1.020, 1.021), (1.021, 1.020)])
+@pytest.mark.parametrize("order", [((1.020, 1.000), (1.021, 1.012)), ((1.021, 1.012), (1.020, 1.000))])
 def test_push_is_a_magnitude_in_both_orders(tmp_path, monkeypatch, capsys, order):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for level, ratio in zip(("low", "high"), order):
-        time = uneven_time(450e-9, start=340e-9)
-        vd = 0.5 * np.sin(2 * math.pi * measure.FS * ratio * time)
-        write_table(str(tmp_path / f"push_{level}.dat"), ["vd"], [time, vd])
+    for level, (ratio, vddi) in zip(("low", "high"), order):
+        time = uneven_time(280e-9, start=180e-9)
+        phase = 2 * math.pi * measure.FS * ratio * time
+        vd = 0.5 * np.sin(phase)
+        ripple = vddi + 0.005 * np.sin(2 * phase)
+        write_table(str(tmp_path / f"push_{level}.dat"), ["vd", "vddi"], [time, vd, ripple])
     assert measure.main(["measure.py", "push"]) == 0
     printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert printed["push_ppm"] == pytest.approx(1e6 * 0.001 / order[0], rel=1e-3)
+    assert printed["push_ppm"] == pytest.approx(1e6 * 0.001 / order[0][0], rel=1e-3)
+    assert printed["vddi_change_mv"] == pytest.approx(1e3 * (order[1][1] - order[0][1]), abs=0.05)
+
+
+def test_push_without_vddi_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = uneven_time(280e-9, start=180e-9)
+    for level in ("low", "high"):
+        write_table(str(tmp_path / f"push_{level}.dat"), ["vd"], [time, 0.5 * np.sin(2 * math.pi * F_TEST * time)])
+    assert measure.main(["measure.py", "push"]) == 1
+
+
+# ---------------------------------------------------------------------------
+# steady bench from a written table
+# ---------------------------------------------------------------------------
+def test_steady_from_a_written_table(tmp_path, monkeypatch, capsys):
+    table = steady_table(0.8, (49.0, 52.0), centres=(0.52, 0.50))
+    names = ["resp", "resn", "vddi", "supply", "idd", "clkp", "clkn"]
+    write_table(str(tmp_path / "steady.dat"), names, [table["scale"]] + [table[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "steady"]) == 0
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["swing_mvpp"] == pytest.approx(1600.0, rel=1e-3)
+    assert printed["duty_pct"] == pytest.approx(52.0, abs=0.05)
+    assert printed["peak_below_vddi_mv"] == pytest.approx(80.0, abs=0.2)
+    assert printed["peak_above_vss_mv"] == pytest.approx(100.0, abs=0.2)
+
+
+def test_steady_without_vddi_fails(tmp_path, monkeypatch):
+    table = steady_table(0.8, (50.0, 50.0))
+    names = ["resp", "resn", "supply", "idd", "clkp", "clkn"]
+    write_table(str(tmp_path / "steady.dat"), names, [table["scale"]] + [table[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "steady"]) == 1
+
+
+# ---------------------------------------------------------------------------
+# start bench
+# ---------------------------------------------------------------------------
+def rise(time, final, delay, tau):
+    """Zero until delay after PD release, then an exponential approach to final."""
+    since = np.maximum(time - measure.PD_RELEASE - delay, 0.0)
+    return final * (1.0 - np.exp(-since / tau))
+
+
+def start_columns(time, taus, currents=(0.56e-3, 1.04e-3), delay=2e-9):
+    return [
+        rise(time, 0.94, delay, taus[0]),
+        rise(time, 1.05, delay, taus[1]),
+        rise(time, currents[0], delay, taus[2]),
+        rise(time, currents[1], delay, taus[3]),
+    ]
+
+
+def run_start(tmp_path, monkeypatch, capsys, columns, time):
+    write_table(str(tmp_path / "start.dat"), ["vddi_low", "vddi_high", "icore_low", "icore_high"], [time] + columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = measure.main(["measure.py", "start"])
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    return code, printed
+
+
+@pytest.mark.parametrize("taus", [(2e-9, 3e-9, 4e-9, 6e-9), (6e-9, 4e-9, 3e-9, 2e-9), (3e-9, 6e-9, 2e-9, 4e-9)])
+def test_start_takes_the_slowest_quantity(tmp_path, monkeypatch, capsys, taus):
+    time = uneven_time(100e-9, step=20e-12)
+    code, printed = run_start(tmp_path, monkeypatch, capsys, start_columns(time, taus), time)
+    assert code == 0
+    assert printed["start_ns"] == pytest.approx(2.0 + 6.0 * math.log(10.0), abs=0.02)
+    assert printed["icore_low_ma"] == pytest.approx(0.56, rel=1e-3)
+    assert printed["icore_high_ma"] == pytest.approx(1.04, rel=1e-3)
+    assert printed["range_ratio"] == pytest.approx(0.56 / 1.04, rel=1e-3)
+
+
+def test_start_waits_for_a_ringing_quantity_to_stay_in_band():
+    time = uneven_time(100e-9, step=20e-12)
+    since = np.maximum(time - measure.PD_RELEASE, 0.0)
+    value = 1.0 - np.exp(-since / 8e-9) * np.cos(2 * math.pi * since / 10e-9)
+    outside = time[np.abs(value - 1.0) > 0.1]
+    settle = measure.settling_time(time, value, 0.1, 5e-9)
+    assert settle == pytest.approx(outside[-1], abs=40e-12)
+    first_inside = time[(time > measure.PD_RELEASE) & (np.abs(value - 1.0) <= 0.1)][0]
+    assert settle > first_inside + 5e-9
+
+
+def test_start_with_a_reversed_core_current_fails(tmp_path, monkeypatch, capsys):
+    time = uneven_time(100e-9, step=20e-12)
+    columns = start_columns(time, (2e-9, 3e-9, 4e-9, 6e-9), currents=(0.56e-3, -1.04e-3))
+    code, printed = run_start(tmp_path, monkeypatch, capsys, columns, time)
+    assert code == 1 and printed == {}
+
+
+def test_start_that_has_not_settled_fails(tmp_path, monkeypatch, capsys):
+    time = uneven_time(100e-9, step=20e-12)
+    columns = start_columns(time, (2e-9, 3e-9, 40e-9, 6e-9))
+    code, printed = run_start(tmp_path, monkeypatch, capsys, columns, time)
+    assert code == 1 and printed == {}
+
+
+def test_start_already_settled_before_release_fails(tmp_path, monkeypatch, capsys):
+    time = uneven_time(100e-9, step=20e-12)
+    columns = start_columns(time, (2e-9, 3e-9, 4e-9, 6e-9))
+    columns[1] = np.full_like(time, 1.05)
+    code, printed = run_start(tmp_path, monkeypatch, capsys, columns, time)
+    assert code == 1 and printed == {}
+
+
+def test_start_from_a_truncated_table_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", os.path.join(os.path.dirname(__file__), "cases", "start_truncated"))
+    assert measure.main(["measure.py", "start"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------------------
+# loops bench
+# ---------------------------------------------------------------------------
+LOOP_FREQ = np.logspace(3, math.log10(30e9), 300)
+
+
+def two_pole(gain, first, second):
+    """Negative-feedback return ratio with two real poles."""
+    s = 1j * LOOP_FREQ
+    return -gain / ((1 + s / first) * (1 + s / second))
+
+
+def two_pole_margin(gain, first, second):
+    magnitude = np.abs(two_pole(gain, first, second))
+    k = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
+    crossing = LOOP_FREQ[k] + (magnitude[k] - 1) / (magnitude[k] - magnitude[k + 1]) * (LOOP_FREQ[k + 1] - LOOP_FREQ[k])
+    return 180.0 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+
+
+def loop_set(worst):
+    """Return ratios of every loop, with the one named worst given the smallest margin."""
+    s = 1j * LOOP_FREQ
+    loops = {"latch": 0.5 * (s / 1e8) / ((1 + s / 1e8) * (1 + s / 1e9))}
+    for name in measure.LOOPS:
+        if name != "ref":
+            loops[name] = two_pole(30.0, 1e6, 2e8)
+    loops["ref"] = 0.4 / ((1 + s / 3e7) * (1 + s / 3e8))
+    if worst == "ref":
+        loops["ref"] = 0.4 / (1 + s / 3e7) + 4.0 * (s / 1e9) ** 2 / (1 + s / 1e9) ** 3
+    else:
+        loops[worst] = two_pole(30.0, 1e6, 3e7)
+    return loops
+
+
+def run_loops(tmp_path, monkeypatch, capsys, loops):
+    names = []
+    columns = [LOOP_FREQ]
+    for name, value in loops.items():
+        names += [f"{name}_re", f"{name}_im"]
+        columns += [value.real, value.imag]
+    write_table(str(tmp_path / "loops.dat"), names, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = measure.main(["measure.py", "loops"])
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    return code, printed
+
+
+@pytest.mark.parametrize("worst", ["vddi_1v08", "stage1", "vddi_1v32"])
+def test_loops_take_the_worst_margin(tmp_path, monkeypatch, capsys, worst):
+    code, printed = run_loops(tmp_path, monkeypatch, capsys, loop_set(worst))
+    assert code == 0
+    expected = two_pole_margin(30.0, 1e6, 3e7)
+    assert printed[measure.LOOPS[worst]] == pytest.approx(expected, abs=0.5)
+    assert printed["pm_deg"] == pytest.approx(expected, abs=0.5)
+    others = [printed[figure] for name, figure in measure.LOOPS.items() if name not in (worst, "ref")]
+    assert min(others) == pytest.approx(two_pole_margin(30.0, 1e6, 2e8), abs=0.5)
+    assert printed["pm_ref_deg"] == 180.0
+    assert printed["ref_margin_db"] == pytest.approx(-20 * math.log10(0.4), abs=0.01)
+    assert printed["latch_margin_db"] == pytest.approx(-20 * math.log10(0.5 * 1e9 / 1.1e9), abs=0.05)
+
+
+def test_loops_reference_crossing_sets_its_margin(tmp_path, monkeypatch, capsys):
+    code, printed = run_loops(tmp_path, monkeypatch, capsys, loop_set("ref"))
+    assert code == 0
+    assert printed["ref_margin_db"] < 0
+    assert printed["pm_ref_deg"] < 180.0
+    assert printed["pm_deg"] == printed["pm_ref_deg"]
+
+
+def test_loops_with_a_reference_gain_above_one_fail(tmp_path, monkeypatch, capsys):
+    loops = loop_set("vddi")
+    loops["ref"] = 3.0 * loops["ref"]
+    code, printed = run_loops(tmp_path, monkeypatch, capsys, loops)
+    assert code == 1 and printed == {}
+
+
+def test_loops_with_a_reversed_reference_fail(tmp_path, monkeypatch, capsys):
+    loops = loop_set("vddi")
+    loops["ref"] = -loops["ref"]
+    code, printed = run_loops(tmp_path, monkeypatch, capsys, loops)
+    assert code == 1 and printed == {}
+
+
+def test_loops_with_a_reversed_regulator_fail(tmp_path, monkeypatch, capsys):
+    loops = loop_set("vddi")
+    loops["vddi_1v32"] = -loops["vddi_1v32"]
+    code, printed = run_loops(tmp_path, monkeypatch, capsys, loops)
+    assert code == 1 and printed == {}
+
+
+def test_loops_without_the_regulator_fail(tmp_path, monkeypatch, capsys):
+    loops = loop_set("vddi")
+    del loops["vddi_1v08"]
+    code, printed = run_loops(tmp_path, monkeypatch, capsys, loops)
+    assert code == 1 and printed == {}

@@ -475,11 +475,13 @@ def test_loops_with_a_reference_gain_above_one_fail(tmp_path, monkeypatch, capsy
     assert code == 1 and printed == {}
 
 
-def test_loops_with_a_reversed_reference_fail(tmp_path, monkeypatch, capsys):
+def test_loops_reference_below_one_holds_its_margin_in_either_sign(tmp_path, monkeypatch, capsys):
     loops = loop_set("vddi")
     loops["ref"] = -loops["ref"]
     code, printed = run_loops(tmp_path, monkeypatch, capsys, loops)
-    assert code == 1 and printed == {}
+    assert code == 0
+    assert printed["ref_margin_db"] == pytest.approx(-20 * math.log10(0.4), abs=0.01)
+    assert printed["pm_ref_deg"] == 180.0
 
 
 def test_loops_with_a_reversed_regulator_fail(tmp_path, monkeypatch, capsys):

@@ -14,6 +14,10 @@
 * ---------------------------------------------------------------------------
 * Every copy has its own supply, so the regulator copies can run at either
 * end of the supply range. The motional branch is left out of every copy.
+*
+* The extracted core names the buffer's inner nets xbuf_p_stage1_in and so
+* on, the schematic xbuf_p.stage1_in. A 0 V source ties each pair of names,
+* so the probes below land on the net with either netlist.
 .subckt loop_copy res_p res_n supply={vdd}
 vsupply  vdd      0        {supply}
 vpd      pd_src   0        0
@@ -25,6 +29,11 @@ r0       res_p    static   0.5
 c0       static   res_n    1.0p
 cl_p     clk_p    0        50f
 cl_n     clk_n    0        50f
+
+vname_1i  xip.xcore.xbuf_p.stage1_in   xip.xcore.xbuf_p_stage1_in   0
+vname_1o  xip.xcore.xbuf_p.stage1_out  xip.xcore.xbuf_p_stage1_out  0
+vname_2i  xip.xcore.xbuf_p.stage2_in   xip.xcore.xbuf_p_stage2_in   0
+vname_2o  xip.xcore.xbuf_p.stage2_out  xip.xcore.xbuf_p_stage2_out  0
 .ends loop_copy
 
 * ---------------------------------------------------------------------------

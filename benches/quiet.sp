@@ -22,6 +22,12 @@ r0      res_p static 0.5
 c0      static res_n 1.0p
 ikick_p 0 xdut.xcore.xbuf_p.stage1_in  pwl(0 0 5n 0 5.02n 20u 5.05n 20u 5.07n 0)
 ikick_n 0 xdut.xcore.xbuf_n.stage1_in  pwl(0 0 5n 0 5.02n 20u 5.05n 20u 5.07n 0)
+
+* The extracted core names these nets xbuf_p_stage1_in and xbuf_n_stage1_in,
+* the schematic xbuf_p.stage1_in and xbuf_n.stage1_in. A 0 V source ties each
+* pair of names, so the kicks reach the buffers with either netlist.
+vname_p xdut.xcore.xbuf_p.stage1_in  xdut.xcore.xbuf_p_stage1_in  0
+vname_n xdut.xcore.xbuf_n.stage1_in  xdut.xcore.xbuf_n_stage1_in  0
 cl_p    clk_p 0 50f
 cl_n    clk_n 0 50f
 

@@ -34,14 +34,14 @@ set wr_vecnames
 
 alterparam supply = 1.08
 reset
-tran 2p 260n 160n 2p
+tran 2p 200n 100n 2p
 let vd = v(res_p) - v(res_n)
 let vddi = v(xdut.vddi)
 wrdata push_low.dat vd vddi
 
 alterparam supply = 1.32
 reset
-tran 2p 260n 160n 2p
+tran 2p 200n 100n 2p
 let vd = v(res_p) - v(res_n)
 let vddi = v(xdut.vddi)
 wrdata push_high.dat vd vddi

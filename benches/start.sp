@@ -4,7 +4,7 @@
 * is released through its source impedance at 20 ns. One copy runs in each
 * range, so the same run gives the ratio of their settled core currents.
 * Both sides of each pair start alike and the motional branch is at rest,
-* so no oscillation builds up in 150 ns and a 50 ps step is enough. The
+* so no oscillation builds up in 100 ns and a 50 ps step is enough. The
 * settled currents are those of the pair at rest.
 * ---------------------------------------------------------------------------
 
@@ -40,7 +40,7 @@ cl_hn   high_clk_n 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50p 150n 0 50p uic
+tran 50p 100n 0 50p uic
 let vddi_low = v(xlow.vddi)
 let vddi_high = v(xhigh.vddi)
 let icore_low = @n.xlow.xheader.xmp_pass.nsg13_lv_pmos[ids]

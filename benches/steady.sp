@@ -2,12 +2,11 @@
 * ---------------------------------------------------------------------------
 * PD is low from the start, so the run begins at the operating point of
 * the IP with only the motional branch charged, to i_start. The run lasts
-* 260 ns and only the last 100 ns are stored.
+* 200 ns and only the last 100 ns are stored.
 *
 * i_start is set about a fifth below the settled motional current of each
-* range at typical (9.5 and 11.1 mA), nearer that of fast_hot_high_rc (6.4
-* and 7.5 mA), where the envelope settles slowest (about 58 ns against
-* 35 ns at typical and slow_cold_low_rc).
+* range at typical (9.9 and 11.8 mA on the extracted core), nearer that of
+* fast_hot_high_rc (7.0 and 8.6 mA), where the envelope settles slowest.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
@@ -34,7 +33,7 @@ cl_n    clk_n 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 260n 160n 2p
+tran 2p 200n 100n 2p
 let resp = v(res_p)
 let resn = v(res_n)
 let vddi = v(xdut.vddi)

@@ -4,9 +4,9 @@
 * the IP with only the motional branch charged, to i_start. The run lasts
 * 200 ns and only the last 100 ns are stored.
 *
-* i_start is set about a fifth below the settled motional current of each
-* range at typical (9.9 and 11.8 mA on the extracted core), nearer that of
-* fast_hot_high_rc (7.0 and 8.6 mA), where the envelope settles slowest.
+* i_start is near the settled motional current of each range at
+* fast_hot_high_rc, where the envelope settles slowest, and about a quarter
+* below that at typical, where it settles in about half the time.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice

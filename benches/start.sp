@@ -3,6 +3,9 @@
 * Every node starts at zero. The supply ramps in 5 ns with PD high, and PD
 * is released through its source impedance at 20 ns. One copy runs in each
 * range, so the same run gives the ratio of their settled core currents.
+* Both sides of each pair start alike and the motional branch is at rest,
+* so no oscillation builds up in 100 ns and a 50 ps step is enough. The
+* settled currents are those of the pair at rest.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
@@ -27,11 +30,17 @@ xres_h  high_p high_n  mbvd
 cl_hp   high_clk_p 0 50f
 cl_hn   high_clk_n 0 50f
 
+* The pass device's drain current is the core current. A device quantity
+* gives a vector over time only when it is saved, so both are listed here.
+.save v(xlow.vddi) v(xhigh.vddi)
+.save @n.xlow.xheader.xmp_pass.nsg13_lv_pmos[ids]
+.save @n.xhigh.xheader.xmp_pass.nsg13_lv_pmos[ids]
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 80n 0 20p uic
+tran 50p 100n 0 50p uic
 let vddi_low = v(xlow.vddi)
 let vddi_high = v(xhigh.vddi)
 let icore_low = @n.xlow.xheader.xmp_pass.nsg13_lv_pmos[ids]

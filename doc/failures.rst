@@ -129,6 +129,12 @@ figures. With the buffers switching 50 fF, a steady run of 450 ns takes 175
 to 230 s of CPU on one thread, over its budget of 120 s; the run was cut from
 600 to 450 ns, starting nearer the settled amplitude of each range.
 
+On the extracted core of the regulated pair, a steady run from the IP's own
+operating point (200 ns) takes about 300 s and a rest run (400 ns from power
+up) about 450 s. A rest run with a 4 ps step took 297 s but read the pull
+600 ppm lower than with 2 ps (21,645 against 22,249 ppm, typical, high
+range), so the rest bench keeps the 2 ps step.
+
 7. Buffers ringing through their supply
 =======================================
 

@@ -8,38 +8,45 @@ under mismatch and supply. A current-reuse complementary cross-coupled pair
 places a negative resistance across the resonator, and two buffers turn the
 resonator swing into rail-to-rail clocks for a counter.
 
-This is the first cut: every block is on transistors and simulated as a
-schematic with estimated wire loads. Nothing is drawn yet, and the Python
-model is not built yet.
+The pair runs from its own supply VDDI, which a regulator in the header sets
+so that a replica of one pair inverter draws a current from a constant-gm
+reference. The pair's current, and with it its transconductance and swing,
+therefore holds over corners and supply. The range pin switches a leg of the
+reference resistor, which raises the set current in the high range. The pair,
+the range bank and both buffers are drawn as one core cell, and every row runs
+on its extracted netlist. The bias block and the header stay schematic. The
+Python model is not built yet.
 
 ## 1. Block diagram
 
 ```
- VDD --+----------------------------+
-       |                            |
-  [header, PD] VDDI            [header, PD] VDDB
-       |                            |
-  +----+-----------------+     +----+-----+
-  | pair: slice A        |     | buffer   |--> CLK_P (50 fF)
-  | Cc, Rb, sense, VM    |     +----^-----+
-  +--+-------------+-----+          |
-     | RES_P       | RES_N ---------+--- resonator (MBVD: C0 R0, Lm Cm Rm)
-  +--+-------------+-----+          |
-  | range bank: slice B  |     +----v-----+
-  | rail switches, Rb leg|     | buffer   |--> CLK_N (50 fF)
-  +----------^-----------+     +----------+
-           RANGE
+ VDD --+------------------------+------------------------------+
+       |                        |                              |
+  [bias: constant-gm,      [header: PD switch, pass PMOS,  [header: PD switch]
+   start-up, PD]            replica, error amplifier]          | VDDB
+     |        | BIAS_P -------------^      | VDDI              |
+     | REF_LEG                    +--------+----------+   +----+-----+
+  +--+---------------------+      | pair: inverters,  |   | buffer P |--> CLK_P (50 fF)
+  | range bank: switched   |      | Rs, Cc, Rb, sense,|   +----^-----+
+  | rppd leg, RANGE decode |      | VM                |        |
+  +------------------------+      +--+------------+---+        |
+                                     | RES_P      | RES_N -----+--- resonator (bench MBVD)
+      drawn core: pair, range        |            |       +----v-----+
+      bank and both buffers          +------------+-------| buffer N |--> CLK_N (50 fF)
+                                                          +----------+
 ```
 
 The blocks are one SPICE subcircuit each, listed in the table below.
 
-| Block | File | Subcircuit | Ports |
-|---|---|---|---|
-| pair | cells/pair.spice | daubar_pair | res_p res_n g_p g_n vm vddi vss |
-| range bank | cells/range_bank.spice | daubar_range_bank | res_p res_n g_p g_n vm range vddi vss |
-| header | cells/header.spice | daubar_header | vdd pd vddi vddb vss |
-| buffer | cells/buffer.spice | daubar_buffer | in out pd vddb vss |
-| top level | cells/daubar.spice | daubar | vdd vss pd range res_p res_n clk_p clk_n |
+| Block | File | Subcircuit | Ports | Drawn |
+|---|---|---|---|---|
+| pair | cells/pair.spice | daubar_pair | res_p res_n g_p g_n vm vddi vss | in the core |
+| range bank | cells/range_bank.spice | daubar_range_bank | ref_leg range vddi vss | in the core |
+| buffer | cells/buffer.spice | daubar_buffer | in out pd vddb vss | twice in the core, in mirror |
+| core | cells/core.spice | daubar_core | res_p res_n clk_p clk_n range ref_leg pd vddi vddb vss | yes, layout/core.py |
+| bias | cells/bias.spice | daubar_bias | vdd pd ref_leg bias_p vss | no |
+| header | cells/header.spice | daubar_header | vdd pd bias_p vddi vddb vss | no |
+| top level | cells/daubar.spice | daubar | vdd vss pd range res_p res_n clk_p clk_n | no |
 
 The pins of the top level are given in the next table.
 
@@ -47,7 +54,7 @@ The pins of the top level are given in the next table.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | pd | input | power-down, active high |
-| range | input | high range when high (both slices), low range when low (half the core current) |
+| range | input | high range when high, low range (about half the core current) when low |
 | res_p, res_n | analog | resonator terminals |
 | clk_p, clk_n | output | buffered clocks, each into 50 fF |
 
@@ -95,11 +102,17 @@ bench is over its budget of 120 s; the failure log gives the reason.
 
 ## 3. Use
 
-`make` runs the steady bench at the typical corner in both ranges and prints
-the pull, the differential swing and the supply current. `make test` runs the
-unit tests of the bench measurements and then the whole sign-off,
-`signoff run signoff/daubar.toml`. It is the project's test command, and
-`.ci/run` installs what it needs and calls it.
+`make` builds the core's layout and runs the steady bench at the typical
+corner in both ranges, printing the pull, the differential swing and the
+supply current. `make test` runs the unit tests of the bench measurements and
+then `signoff run` on each configuration in signoff/ (core.toml, the drawn
+core's DRC, LVS and extracted negres_low, and daubar.toml, every row on the
+extracted core). It is the project's test command, and `.ci/run` installs
+what it needs and calls it. Both commands first install numpy and pytest
+where Python lacks them. `make layout-png` redraws doc/core_layout.png.
+
+The crossings outside CI are run with `signoff sim sweeps/crossings.toml
+BENCH --corner C`, and their figures are kept in the design review.
 
 ## 4. Tools
 
@@ -108,12 +121,15 @@ of this repository.
 
 | Tool | Use |
 |---|---|
-| signoff | The project's sign-off. It runs every bench at every corner, holds each figure to the specification's limits and plants the faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
+| signoff | The project's sign-off. It runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, holds each figure to the specification's limits and plants the faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 | Simulation, through signoff, with the kit's OSDI models. |
+| KLayout with the kit's PCells | layout/core.py draws the core from the SG13_dev PCells (nmos, pmos, rppd, cmim). |
 | IHP SG13G2 kit | Devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, under $PDK_ROOT/ihp-sg13g2. |
 | Python 3 with numpy and pytest | The bench measurements in benches/measure.py and their tests. scipy joins them with the model. |
 
 ## 5. Open items
 
 What is not met or not built yet stands in signoff/pending, one row each with
-its reason, and every sign-off run prints it.
+its reason, and every sign-off run prints it. The Python model with its
+agreement row, the model's planted fault, the phase-noise estimate and the
+datasheet come next, then the varactor tuning bank and the reference channel.

@@ -15,28 +15,28 @@
 * ---------------------------------------------------------------------------
 * side P inverter, drives res_p
 * ---------------------------------------------------------------------------
-xmn_p1  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5   $ 4 x 11 um per side
-xmn_p2  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5
-xmn_p3  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5
-xmn_p4  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5
-xmp_p1  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10  $ 2x the NMOS: most current per unit of gate capacitance
-xmp_p2  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xmp_p3  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xmp_p4  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
+xmn_p1  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2   $ 4 x 11 um per side
+xmn_p2  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2
+xmn_p3  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2
+xmn_p4  drain_n_p  g_p  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2
+xmp_p1  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4   $ 2x the NMOS: most current per unit of gate capacitance
+xmp_p2  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
+xmp_p3  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
+xmp_p4  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
 xrs_np  drain_n_p  res_p  vss  rppd  w=2.5u  l=1.3u  $ 150 ohm: at 227 ohm the drawn drain net's pole cost 0.45 ohm of negres
 xrs_pp  drain_p_p  res_p  vss  rppd  w=2.5u  l=1.3u
 
 * ---------------------------------------------------------------------------
 * side N inverter, drives res_n
 * ---------------------------------------------------------------------------
-xmn_n1  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5
-xmn_n2  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5
-xmn_n3  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5
-xmn_n4  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=5
-xmp_n1  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xmp_n2  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xmp_n3  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
-xmp_n4  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=10
+xmn_n1  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2
+xmn_n2  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2
+xmn_n3  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2
+xmn_n4  drain_n_n  g_n  vss   vss   sg13_lv_nmos  w=11u  l=0.3u  ng=2
+xmp_n1  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
+xmp_n2  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
+xmp_n3  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
+xmp_n4  drain_p_n  g_n  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
 xrs_nn  drain_n_n  res_n  vss  rppd  w=2.5u  l=1.3u
 xrs_pn  drain_p_n  res_n  vss  rppd  w=2.5u  l=1.3u
 

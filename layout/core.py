@@ -550,12 +550,20 @@ def build_buffer(layout, sizes):
 LOWER   = "pnnp"
 UPPER   = "nppn"
 CHANNEL = ["g_n", "d_p", "d_n", "g_p"]     # bottom to top
-INSET   = {False: 0.3, True: 1.0}          # riser distance from a unit edge, lower and upper row
+RISER_PITCH = 0.62                         # Metal3 risers across the channel
+UNIT_GAP    = 0.6
+GATE_COLUMN = 3.0                          # gate risers at x = -3 (g_n) and +3 (g_p)
 
 
 def dummy_size(size):
     finger = finger_width(size)
     return {"w": "%gu" % (2 * finger), "l": size["l"], "ng": "2"}
+
+
+def riser_offsets(mos, gap):
+    # drain riser at the inner quarter of the unit's pitch, gate riser at the outer
+    pitch = mos.width + gap
+    return pitch / 8, 3 * pitch / 8
 
 
 def unit_row(draw, cells, sizes, kind, pattern, count, y, mirror):
@@ -573,19 +581,29 @@ def unit_row(draw, cells, sizes, kind, pattern, count, y, mirror):
         name = "%s%s%d" % (prefix, side, count[side])
         slots.append((side, mos("mos_" + name[1:], sizes[("daubar_pair", name)])))
     dummy = mos("mos_%s_dummy" % kind, dummy_size(sizes[("daubar_pair", prefix + "p1")]), dummy=True)
+
+    # Four risers must pass each unit's pitch, and the middle stays clear
+    # for the two gate risers.
+    unit = slots[0][1]
+    gap = max(UNIT_GAP, 4 * RISER_PITCH - unit.width)
+    inner, outer = riser_offsets(unit, gap)
+    middle = max(gap, 2 * (GATE_COLUMN + RISER_PITCH + outer - unit.width / 2))
+    gaps = [gap] * (len(slots) + 1)
+    gaps[len(slots) // 2] = middle
     slots = [("dummy", dummy)] + slots + [("dummy", dummy)]
-    gap = 0.6
-    total = sum(m.width for side, m in slots) + gap * (len(slots) - 1)
+
+    total = sum(m.width for side, m in slots) + sum(gaps)
     cursor = -total / 2
     placed = []
-    for side, m in slots:
+    for index, (side, m) in enumerate(slots):
         x = cursor - m.bbox.left
         if mirror:
             unit = Placed(draw, m, x, y + m.active.top, mirror=True)
         else:
             unit = Placed(draw, m, x, y - m.active.bottom)
+        unit.offsets = (inner, outer)
         placed.append((side, unit))
-        cursor += m.width + gap
+        cursor += m.width + (gaps[index] if index < len(gaps) else 0)
     return placed
 
 
@@ -598,25 +616,26 @@ def unit_array(draw, cells, sizes, kind, y_rail):
     upper = unit_row(draw, cells, sizes, kind, UPPER, count, snap(track[CHANNEL[-1]] + 1.1), True)
     rail = snap(max(u.active.top for side, u in upper) + 0.5)
 
-    # Side P reaches its drain track from the left of each unit and its gate
-    # track from the right, side N the other way round, so that both sides'
-    # tracks are mirror images. The upper row's risers are set in from the
-    # edges, clear of the lower row's.
+    # Side P drops its drain riser left of the unit centre and its gate
+    # riser right of it, side N the other way round. The rows hold opposite
+    # sides in every column, so the four risers there never meet, and the
+    # array maps onto itself turned half round with the sides swapped.
     spans = {name: [] for name in CHANNEL}
-    for mirror, row in ((False, lower), (True, upper)):
-        inset = INSET[mirror]
-        for side, unit in row:
-            if side == "dummy":
-                continue
-            low = max(unit.strap.left, unit.gate.left) + inset
-            high = min(unit.strap.right, unit.gate.right) - inset
-            x_drain, x_gate = (low, high) if side == "p" else (high, low)
-            x_drain, x_gate = snap(x_drain), snap(x_gate)
-            y_gate = unit.gate.center().y
-            draw.stack(x_gate, y_gate, 1, 3)
-            for x, y, name in ((x_gate, y_gate, "g_" + side), (x_drain, unit.middle, "d_" + side)):
-                draw.path([(x, y, 2), (x, y, 3), (x, track[name], 3), (x, track[name], 2)])
-                spans[name].append(x)
+    for side, unit in lower + upper:
+        if side == "dummy":
+            continue
+        inner, outer = unit.offsets
+        sign = -1 if side == "p" else 1
+        centre = unit.bbox.center().x
+        x_drain, x_gate = snap(centre + sign * inner), snap(centre - sign * outer)
+        y_gate = unit.gate.center().y
+        gate = unit.gate
+        draw.box("Metal1", min(gate.left, x_gate - 0.15), gate.bottom, max(gate.right, x_gate + 0.15), gate.top)
+        unit.drain(x_drain - 0.2, x_drain + 0.2)
+        draw.stack(x_gate, y_gate, 1, 3)
+        for x, y, name in ((x_gate, y_gate, "g_" + side), (x_drain, unit.middle, "d_" + side)):
+            draw.path([(x, y, 2), (x, y, 3), (x, track[name], 3), (x, track[name], 2)])
+            spans[name].append(x)
 
     # dummies of both rows joined across the channel at each end
     units = lower + upper
@@ -628,14 +647,12 @@ def unit_array(draw, cells, sizes, kind, y_rail):
             "left": min(u.bbox.left for side, u in units), "right": max(u.bbox.right for side, u in units)}
 
 
-def free_column(arrays, reach):
-    # widest space between unit risers of both arrays, on both sides of the centre alike
-    xs = sorted(set(abs(x) for array in arrays for x_list in array["spans"].values() for x in x_list
-                    if 0.5 < abs(x) < reach))
-    width, low, high = max((b - a, a, b) for a, b in zip(xs, xs[1:]))
-    if width < 2 * (0.15 + 0.21 + 0.2):
-        raise RuntimeError("no free column for the gate risers")
-    return snap((low + high) / 2)
+def check_column(arrays, column):
+    # the gate risers must clear every unit riser of both arrays
+    near = [x for array in arrays for xs in array["spans"].values() for x in xs
+            if abs(abs(x) - column) < RISER_PITCH - 1e-6]
+    if near:
+        raise RuntimeError("unit risers at %s block the gate risers" % near)
 
 
 def build_pair(draw, sizes, rail_top):
@@ -692,8 +709,8 @@ def build_pair(draw, sizes, rail_top):
     # gate risers: Metal4 from the NMOS channel over both arrays, Metal3 above
     # ---------------------------------------------------------------------------
     riser_y = snap(y_bus + 1.05)
-    column = free_column((nmos, pmos), right_n - 0.5)
-    riser_x = {"g_n": -column, "g_p": column}
+    check_column((nmos, pmos), GATE_COLUMN)
+    riser_x = {"g_n": -GATE_COLUMN, "g_p": GATE_COLUMN}
     for net, x in riser_x.items():
         for array in (nmos, pmos):
             draw.stack(x, array["track"][net], 2, 4)
@@ -775,6 +792,7 @@ def build_pair(draw, sizes, rail_top):
         draw.wire(4, head.center().x, y, x, y)
 
     vddi_pin = top_pin("xcvm_h", snap(caps["xcvm_h"].plate.center().x - 3.0), None)
+    draw.box("Metal1", right, y_bus, max(right, vddi_pin.x + 0.15), y_bus + 0.5)
     draw.path([(vddi_pin.x, y_bus + 0.25, 1), (vddi_pin.x, y_bus + 0.25, 3),
                (vddi_pin.x, vddi_pin.y, 3), (vddi_pin.x, vddi_pin.y, 4)])
 

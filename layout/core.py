@@ -547,12 +547,12 @@ def build_buffer(layout, sizes):
 # Each device type is two facing rows of four units with a dummy at each end,
 # and the rows swap the side pattern, so both sides share one centroid. The
 # channel between the rows carries both rows' gate and drain tracks.
-LOWER   = "pnnp"
-UPPER   = "nppn"
-CHANNEL = ["g_n", "d_p", "d_n", "g_p"]     # bottom to top
-RISER_PITCH = 0.62                         # Metal3 risers across the channel
+LOWER       = "pnnp"
+UPPER       = "nppn"
+CHANNEL     = ["g_n", "d_p", "d_n", "g_p"]     # bottom to top
+RISER_PITCH = 0.62                             # Metal3 risers across the channel
 UNIT_GAP    = 0.6
-GATE_COLUMN = 3.0                          # gate risers at x = -3 (g_n) and +3 (g_p)
+GATE_COLUMN = 3.0                              # g_n riser at -x, g_p at +x
 
 
 def dummy_size(size):
@@ -561,7 +561,7 @@ def dummy_size(size):
 
 
 def riser_offsets(mos, gap):
-    # drain riser at the inner quarter of the unit's pitch, gate riser at the outer
+    # drain and gate riser distances from the unit centre, 1/8 and 3/8 of its pitch
     pitch = mos.width + gap
     return pitch / 8, 3 * pitch / 8
 

@@ -13,7 +13,7 @@ xmn_ref1  ref_n   ref_n   vss      vss  sg13_lv_nmos  w=5u   l=0.5u  ng=5   $ mo
 xmn_ref2  ref_d   ref_n   ref_leg  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=40  $ K = 8
 xmp_ref1  ref_n   bias_p  vdd      vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=1  $ 1:1 mirror
 xmp_ref2  bias_p  bias_p  vdd      vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=1
-xr_ref    ref_leg vss     vss      rppd  w=1u  l=24u  $ 10.4 kohm
+xr_ref    ref_leg vss     vss      rppd  w=1u  l=24u  $ 6.2 kohm: 15 uA at typical in the low range
 
 * ---------------------------------------------------------------------------
 * start-up

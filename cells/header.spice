@@ -17,7 +17,7 @@ xmp_pdo   pd_sw   pd_b  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 * ---------------------------------------------------------------------------
 * The switch stays in series with the pass device, because a wide PMOS
 * with its gate at VDD alone leaks about 1 uA at fast_hot_high_rc.
-xmp_sw    mid_i  pd_sw  vdd    vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75  $ 5 ohm
+xmp_sw    mid_i  pd_sw  vdd    vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75  $ with the pass device, 13 mV in dropout at slow_cold_low_rc
 xmp_pass  vddi   gate   mid_i  vdd  sg13_lv_pmos  w=152u  l=0.13u  ng=38  $ small gate, so the error amplifier slews it within the start time
 xcd_i     vddi   vss   cap_cmim  w=30u  l=30u  $ 1.4 pF
 
@@ -26,8 +26,8 @@ xcd_i     vddi   vss   cap_cmim  w=30u  l=30u  $ 1.4 pF
 * ---------------------------------------------------------------------------
 xmn_rep  rep_n  rep  vss   vss   sg13_lv_nmos  w=2.2u  l=0.3u  ng=1
 xmp_rep  rep_p  rep  vddi  vddi  sg13_lv_pmos  w=4.4u  l=0.3u  ng=2
-xrs_nr   rep_n  rep  vss   rppd  w=0.5u  l=8.6u  $ 20 x Rs
-xrs_pr   rep_p  rep  vss   rppd  w=0.5u  l=8.6u
+xrs_nr   rep_n  rep  vss   rppd  w=0.5u  l=6.2u  $ 20 x Rs
+xrs_pr   rep_p  rep  vss   rppd  w=0.5u  l=6.2u
 
 * ---------------------------------------------------------------------------
 * error amplifier

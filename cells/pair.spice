@@ -7,8 +7,8 @@
 * corners stays near 5 GHz, so the gate capacitance stays below Cc.
 *
 * Each side is four NMOS and four PMOS units, so that both sides interleave
-* in one common-centroid row per device type. Every unit is connected in
-* both ranges; the regulator in the header sets the current.
+* in common-centroid arrays. Every unit is connected in both ranges, and the
+* regulator in the header sets the current.
 
 .subckt daubar_pair res_p res_n g_p g_n vm vddi vss
 
@@ -23,7 +23,7 @@ xmp_p1  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4   $ 2x the
 xmp_p2  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
 xmp_p3  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
 xmp_p4  drain_p_p  g_p  vddi  vddi  sg13_lv_pmos  w=22u  l=0.3u  ng=4
-xrs_np  drain_n_p  res_p  vss  rppd  w=2.5u  l=1.3u  $ 150 ohm: at 227 ohm the drawn drain net's pole cost 0.45 ohm of negres
+xrs_np  drain_n_p  res_p  vss  rppd  w=2.5u  l=1.3u  $ 163 ohm: at 227 ohm the drawn drain net's pole cost 0.45 ohm of negres
 xrs_pp  drain_p_p  res_p  vss  rppd  w=2.5u  l=1.3u
 
 * ---------------------------------------------------------------------------
@@ -45,8 +45,8 @@ xrs_pn  drain_p_n  res_n  vss  rppd  w=2.5u  l=1.3u
 * ---------------------------------------------------------------------------
 xcc_p  g_p  res_n  cap_cmim  w=18u  l=18u  $ 0.49 pF
 xcc_n  g_n  res_p  cap_cmim  w=18u  l=18u
-xrb_p  g_p  vm  vss  rppd  w=1u  l=1.62u  $ 470 ohm: latch margin 1.6 dB at fast_cold_high_rc, high range
-xrb_n  g_n  vm  vss  rppd  w=1u  l=1.62u
+xrb_p  g_p  vm  vss  rppd  w=1u  l=1.5u  $ 455 ohm: latch margin 1.8 dB at fast_cold_high_rc, high range
+xrb_n  g_n  vm  vss  rppd  w=1u  l=1.5u
 
 * ---------------------------------------------------------------------------
 * common-mode sense and VM

@@ -17,7 +17,7 @@ xmp_dec2  range_on   range_b  vddi  vddi  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * ---------------------------------------------------------------------------
 * reference leg
 * ---------------------------------------------------------------------------
-xr_leg   ref_leg  leg      vss  rppd  w=1u  l=37u  $ 9.6 kohm: set current up by 1.8 at typical
+xr_leg   ref_leg  leg      vss  rppd  w=1u  l=35u  $ 9.1 kohm: set current up by 1.85 at typical
 xmn_leg  leg      range_on vss  vss   sg13_lv_nmos  w=10u  l=0.13u  ng=5  $ wide, so its resistance is small beside the leg's
 
 .ends daubar_range_bank

@@ -235,7 +235,7 @@ The shortest bench of each block was run once outside CI, with
 crossings that the supply and temperature ranges allow beyond the five
 corners: fast silicon at 105 C and 1.08 V, and slow silicon at -40 C and
 1.32 V, each with the passives low and high. The runs used the extracted core
-of commit 97ef49b (``make layout``). The table gives the worst figure of both
+of commit f63335e (``make layout``). The table gives the worst figure of both
 ranges at each crossing.
 
 .. list-table::
@@ -250,34 +250,34 @@ ranges at each crossing.
      - power-down (uA)
      - quiet (edges)
    * - fast_hot_lowv_low_rc (ff, 1.08 V, 105 C, bcs)
-     - 4.59 / 6.73
-     - 4.55
-     - 64.6
-     - 10.1
+     - 4.72 / 6.89
+     - 4.89
+     - 65.1
+     - 10.2
      - 0.99
      - 0
    * - fast_hot_lowv_high_rc (ff, 1.08 V, 105 C, wcs)
-     - 4.19 / 6.45
-     - 2.65
-     - 65.5
-     - 11.0
+     - 4.35 / 6.68
+     - 2.96
+     - 66.0
+     - 11.1
      - 0.99
      - 0
    * - slow_cold_highv_low_rc (ss, 1.32 V, -40 C, bcs)
-     - 5.24 / 8.35
-     - 3.55
-     - 65.7
-     - 12.5
+     - 5.79 / 9.10
+     - 3.50
+     - 65.0
+     - 12.6
      - 0.01
      - 0
    * - slow_cold_highv_high_rc (ss, 1.32 V, -40 C, wcs)
-     - 4.73 / 7.69
-     - 1.87
-     - 63.7
-     - 14.4
+     - 5.31 / 8.47
+     - 1.77
+     - 62.7
+     - 14.3
      - 0.01
      - 0
 
 Every block works at every crossing and every row that these benches carry
 holds there, so no crossing was added as a corner. The range ratio, which is
-a row at typical only, reads 0.53 to 0.57 at the crossings.
+a row at typical only, reads 0.53 to 0.56 at the crossings.

@@ -54,8 +54,8 @@ core current over corners).
 
 The architecture was then changed: the pair is fed from a regulated VDDI whose
 current follows a constant-gm reference, every unit is connected in both
-ranges, and the Rb legs are gone. The regulated pair reads 4.57 ohm at
-slow_cold_low_rc and 4.39 ohm at its weakest corner, fast_hot_high_rc, in the
+ranges, and the Rb legs are gone. The regulated pair reads 5.06 ohm at
+slow_cold_low_rc and 4.53 ohm at its weakest corner, fast_hot_high_rc, in the
 low range on the extracted core (entry 14).
 
 2. Split of 184 mV from unequal slices
@@ -257,8 +257,9 @@ the low range against 4.23 ohm on the schematic, and about 0.5 ohm less at
 every corner. Removing the extracted capacitance net by net showed that the
 drain nets between each inverter and its drain resistor cost 0.72 ohm, the
 gate nets 0.44 ohm and the resonator nets 0.06 ohm: with 227 ohm of Rs, the
-drain capacitance puts a pole near the oscillation frequency. Most of the
-drain capacitance is the kit's own finger wiring inside each unit.
+drain capacitance puts a pole near the oscillation frequency. About 9 of the
+16 fF on each PMOS drain net couples to the source inside the kit's own
+device, which routing does not reach.
 
 .. list-table::
    :header-rows: 1
@@ -275,5 +276,12 @@ drain capacitance is the kit's own finger wiring inside each unit.
        own drain track (drain nets 13 to 16 percent lighter).
      - 4.23 ohm.
    * - 3
-     - Rs 150 ohm and Rb 470 ohm (kept).
+     - Rs 150 ohm (163 ohm measured) and Rb 470 ohm.
      - 4.39 ohm; latch margin 1.59 dB.
+   * - 4
+     - Pair units in fewer, wider fingers (5.5 um; NMOS ng 2, PMOS ng 4).
+     - 4.61 ohm; latch margin 1.27 dB; steady run 1.6 times faster.
+   * - 5
+     - Rb 455 ohm (kept), then the range leg 9.1 kohm for a range ratio
+       of 0.540.
+     - 4.53 ohm; latch margin 1.65 dB.

@@ -129,11 +129,18 @@ figures. With the buffers switching 50 fF, a steady run of 450 ns takes 175
 to 230 s of CPU on one thread, over its budget of 120 s; the run was cut from
 600 to 450 ns, starting nearer the settled amplitude of each range.
 
-On the extracted core of the regulated pair, a steady run from the IP's own
-operating point (200 ns) takes about 300 s and a rest run (400 ns from power
-up) about 450 s. A rest run with a 4 ps step took 297 s but read the pull
-600 ppm lower than with 2 ps (21,645 against 22,249 ppm, typical, high
-range), so the rest bench keeps the 2 ps step.
+The steady and push runs of the regulated pair start from the IP's own
+operating point with only the motional branch charged, and last 200 ns in
+place of 450 ns. The extracted core still holds 152 devices against the
+schematic's 43, because every finger is a device, so a steady run takes
+longer than on the schematic. Fewer, wider fingers in the pair (entry 14)
+made it about 1.6 times faster. In the CI sign-off run of commit 2c1448a,
+with eight runs at a time, a steady run took 201 to 333 s and a rest run of
+400 ns 266 to 437 s, and the whole CI run 39 minutes, so the steady bench's
+budget of 120 s and CI's aim of 30 minutes are both missed. A rest run with a
+4 ps step took 297 s in place of 453 s but read the pull 600 ppm lower than
+with 2 ps (21,645 against 22,249 ppm, typical, high range), so the rest bench
+keeps the 2 ps step.
 
 7. Buffers ringing through their supply
 =======================================

@@ -60,45 +60,67 @@ The pins of the top level are given in the next table.
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet), in the
-sign-off run that CI made of commit 2601d94 on a clean clone on 2026-12-22
-(`make test`, verdict SIGNOFF OPEN). Where a row covers every corner, its
-worst case is given with the corner and range where it occurs. The five
-corners of the specification are joined by two crossings, fast_cold_high_rc
-(ff, 1.32 V, -40 C, wcs passives) and slow_hot_low_rc (ss, 1.08 V, 105 C, bcs
-passives).
+Every figure below comes from the sign-off run that .ci/run made of commit
+2c1448a on a clean clone with an empty HOME on 2026-12-23 (`make test`,
+verdicts SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+signoff/daubar.toml, where only the model's row is open). In every row the
+pair, the range bank and both buffers are the extracted core (capacitance
+only), while the bias block and the header are simulated as schematics; the
+sign-off table calls such a mixed netlist "schematic" because two blocks have
+no layout. Where a row covers every corner, its worst case is given with the
+corner and range where it occurs.
 
 | Row | Figure | Where | Limit | Status |
 |---|---|---|---|---|
-| pull_typical | 21,244 ppm (low range), 21,334 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
-| swing | 743 mVpp worst settled; 486 mVpp and still falling at 450 ns | fast_hot, low range; fast_hot_high_rc, low range | at least 400 mVpp | pending |
-| clock | 98.3 % of vdd | slow_hot_low_rc, low range | at least 90 % | met |
-| duty | 53.6 % (worst), 48.9 % and 48.7 % at typical | slow_cold_low_rc, low range | 45 to 55 % | met |
-| no_latch (split_mv) | 18.6 mV | typical, high range | at most 100 mV | met |
-| rest_on_resonator | 20,777 to 21,665 ppm | all corners | 0 to 27,132 ppm | met |
-| start_growth | 5.0 dB | slow_cold_low_rc, low range | at least 0 dB | met |
-| negres_low | 2.03 ohm (Gside 4.87 mS); 5.39 ohm at typical | slow_cold_low_rc | at least 3.9 ohm | pending |
-| latch_margin | 1.20 dB | fast_cold_high_rc, high range | at least 0 dB | met |
-| loop_stability | 48.5 deg (buffer stage 1) | fast_hot_high_rc, high range | at least 45 deg | met |
-| pull_sigma | 6.9 ppm over 30 samples | typical, high range | at most 80 ppm | met (schematic, not yet extracted) |
-| duty_mismatch | 47.1 to 49.0 % over 30 samples | typical, high range | 45 to 55 % | met |
-| pushing | 7.2 ppm (low range), 301 ppm (high range) | typical | at most 200 ppm | pending |
-| idd_high | 2.33 mA | typical, 1.2 V | at most 3.0 mA | met |
-| idd_low | 1.71 mA | typical, 1.2 V | at most 2.2 mA | met |
-| idd_powerdown | 0.49 uA | fast_hot | at most 2.0 uA | met |
-| buffer_quiet (own row) | 0 clock edges | all corners | none | met |
+| swing | 1,010 mVpp worst settled; 1,415 and 1,686 mVpp at typical | fast_hot_high_rc, low range | at least 400 mVpp | met |
+| pull_typical | 22,440 ppm (low range), 22,462 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
+| clock | 96.4 % of vdd | slow_cold_low_rc, low range | at least 90 % | met |
+| duty | 46.9 % worst; 49.2 % and 49.1 % at typical | slow_hot_low_rc, high range | 45 to 55 % | met |
+| no_latch (split_mv) | 16.2 mV | typical, high range | at most 100 mV | met |
+| rest_on_resonator | 22,021 to 22,630 ppm | every corner | 0 to 27,132 ppm | met |
+| start_growth | 31.8 dB | fast_hot_high_rc, low range | at least 0 dB | met |
+| negres_low | 4.55 ohm; 5.17 ohm at typical | fast_hot_high_rc | at least 3.9 ohm | met |
+| latch_margin | 1.65 dB | fast_cold_high_rc, high range | at least 0 dB | met |
+| loop_stability | 48.5 deg (buffer stage 1) | fast_hot_high_rc, low range | at least 45 deg | met |
+| pull_sigma | 5.9 ppm over 30 samples | typical, high range | at most 80 ppm | met |
+| duty_mismatch | 47.6 to 50.1 % over 30 samples | typical, high range | 45 to 55 % | met |
+| pushing | 10.7 ppm (low range), 1.7 ppm (high range) | typical | at most 200 ppm | met |
+| idd_high | 1.88 mA | typical, 1.2 V | at most 3.0 mA | met |
+| idd_low | 1.43 mA | typical, 1.2 V | at most 2.2 mA | met |
+| idd_powerdown | 1.11 uA | fast_hot_high_rc, high range | at most 2.0 uA | met |
 | model_pull | no model yet | typical | at most 2 % | pending |
 | phase_noise (stretch) | no model yet | typical, high range | -120 dBc/Hz | not measured |
+| negres_high (own row) | 5.36 ohm | slow_hot_low_rc | at least 3.9 ohm | met |
+| start (own row) | 14.9 ns | slow_cold_low_rc | at most 20 ns | met |
+| range_ratio (own row) | 0.540 (0.614 mA over 1.137 mA) | typical | at most 0.55 | met |
+| buffer_quiet (own row) | 0 clock edges | every corner | none | met |
+| core: DRC, LVS, negres_low extracted | clean, matched, 4.55 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
 
-The same run's typical figures, for orientation: negative resistance in the
-low range 5.39 ohm at 1.918 GHz with Gside 8.65 mS and a coupling lead of
-13.7 deg; differential swing 1,395 mVpp (low range) and 1,814 mVpp (high
-range); latch margin 4.7 dB and common-mode loop phase margin 68 deg.
+The drawn core measures 203.0 by 75.8 um (15,393 um2). Both planted faults
+are caught: Rb drawn ten times too long fails latch_margin, and the coupling
+capacitors returned to their own sides fail LVS.
 
-The whole CI run, installation included, took 30 minutes on 8 cores, of which
-the specification's benches took 24.5 minutes. One steady run of 450 ns takes
-175 to 230 s of CPU on one thread and one rest run about 130 s, so the steady
-bench is over its budget of 120 s; the failure log gives the reason.
+The same run gives, at typical, a negative resistance of 5.17 ohm in the low
+range and 8.14 ohm in the high range at 1.920 GHz, with Gside 6.40 and
+9.16 mS and a coupling lead of 13.4 and 13.1 deg. VDDI settles at 0.941 V in
+the low range and 1.059 V in the high range, above the 1.03 V that the plan
+budgeted, and moves 13.1 mV and 32.4 mV over the pushing sweep (budget
+30 mV), which still leaves 10.7 and 1.7 ppm of pushing. The regulator loop's
+phase margin at typical is 72.4 and 66.0 deg at 1.08 and 1.32 V in the low
+range, and 128.7 and 67.7 deg in the high range, where the pass device is
+near dropout at 1.08 V. The reference's own loop keeps 6.7 dB or more of
+small-gain margin at every corner.
+
+Neither output reaches a rail. At every corner the peaks stay 115 to 192 mV
+below VDDI and 66 to 117 mV above VSS; the margin to VSS is smallest at
+fast_cold_high_rc in the high range (66 mV), where the pair comes closest to
+the voltage-limited mode.
+
+The whole CI run, installation included, took 39 minutes on 8 cores, of which
+the daubar configuration's benches took 38 minutes, past the aim of 30
+minutes. With eight runs at a time, a steady run of 200 ns on the extracted
+core took 201 to 333 s (median 285 s), over its budget of 120 s, and a rest
+run of 400 ns took 266 to 437 s; the failure log gives the reason.
 
 ## 3. Use
 

@@ -33,11 +33,14 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the target fails if any of them failed
+# every configuration runs, the open items are printed, and the target
+# fails if any configuration failed
 signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
+	exit $$status
 
 # drawn core, rebuilt from the schematic sizes on every call
 layout:

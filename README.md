@@ -151,8 +151,9 @@ of this repository.
 
 ## 5. Open items
 
-What is not met or not built yet stands in signoff/pending, one row each with
-its reason, and `make test` prints it after the sign-off runs. The Python model with its
-agreement row, the model's planted fault, the phase-noise estimate and the
-datasheet come next, then the varactor tuning bank and the reference channel.
-The CI run's time, 39 minutes against its aim of 30, is listed there too.
+What is not met or not built yet stands in signoff/pending, one row each
+with its reason, and `make test` prints it after the sign-off runs. The
+Python model with its agreement row, the model's planted fault, the
+phase-noise estimate and the datasheet come next, then the varactor tuning
+bank and the reference channel. The CI run's time, 39 minutes against its aim
+of 30, is listed there too.

@@ -13,7 +13,7 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup steady test unit signoff layout layout-png clean
+.PHONY: all setup steady test unit signoff layout layout-png datasheet clean
 
 all: steady
 
@@ -48,6 +48,12 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/png.py
+
+# datasheet plots and tables from the sign-off run in build/signoff/daubar,
+# named by RUN
+datasheet: setup
+	@test -n "$(strip $(RUN))" || { echo 'make datasheet: name the run, e.g. RUN="CI sign-off run of commit abc1234"' >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py build/signoff/daubar --run "$(RUN)"
 
 clean:
 	rm -rf build

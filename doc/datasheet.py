@@ -148,6 +148,8 @@ def read_values(path):
             raise DatasheetError(f"{path}: header is not {','.join(sorted(columns))}")
         for line in reader:
             number = reader.line_num
+            if None in line or None in line.values():
+                raise DatasheetError(f"{path}:{number}: {len(reader.fieldnames)} fields expected")
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
@@ -158,7 +160,7 @@ def read_values(path):
                 where = parse_where(line["where"])
             except DatasheetError as error:
                 raise DatasheetError(f"{path}:{number}: {error}") from None
-            values.append(dict(where, row=line["row"], value=value, unit=line["unit"], netlist=line["netlist"]))
+            values.append(dict(where, row=line["row"], where=line["where"], value=value, unit=line["unit"], netlist=line["netlist"]))
     if not values:
         raise DatasheetError(f"{path}: no values")
     return values
@@ -389,6 +391,22 @@ def missing_rows(rows, corners, table):
         if len(found) < wanted:
             missing.append(row)
     return missing
+
+
+def unplaced(values, rows, corners):
+    """Values at a setting that their row does not define, as signoff sim --at can write."""
+    names = [corner["name"] for corner in corners]
+    known = {row.name: row for row in rows}
+    left = []
+    for value in values:
+        row = known[value["row"]]
+        if row.samples:
+            fits = value["statistic"] == row.statistic and (row.statistic or value["sample"] is not None)
+        else:
+            fits = value["corner"] in (row.corners or names) and value["sample"] is None and value["statistic"] is None
+        if not fits or value["params"] not in row.combinations():
+            left.append(value)
+    return left
 
 
 def figures_rst(run, label, corners, rows, values, reasons):
@@ -640,6 +658,8 @@ def main(argv=None):
         values = read_values(os.path.join(args.run_folder, "spec", "values.csv"))
         reasons = read_reasons(args.run_folder)
         text = figures_rst(args.run_folder, args.run.strip(), corners, rows, values, reasons)
+        for value in unplaced(values, rows, corners):
+            print(f"datasheet.py: note: row {value['row']} at {value['where']} fits no cell of its table and is left out", file=sys.stderr)
 
         # plot data first, so that a bad run writes nothing
         by_name = {row.name: row for row in rows}

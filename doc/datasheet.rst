@@ -1,0 +1,340 @@
+==================
+daubar datasheet
+==================
+
+1. Description
+==============
+
+daubar is a 1.878 GHz sustaining oscillator for a film bulk acoustic
+resonator (FBAR) on IHP SG13G2. It is intended for a gas-monitoring chip that
+reads the resonator as a mass sensor and reports mass as a frequency shift in
+ppm. The main figure is therefore the pull of the oscillation away from the
+resonator's series resonance, together with its spread under mismatch and
+supply, because any spread that the circuit adds is read as mass.
+
+A current-reuse complementary cross-coupled pair places a negative
+resistance across the resonator. Each side is an NMOS and a PMOS that switch
+together, with an rppd drain resistor that holds the pair in current-limited
+mode, and the cross-coupling is AC-coupled through MIM capacitors with gate
+bias resistors to the half-supply node VM. The pair runs from its own supply
+VDDI, which a regulator in the header sets so that a replica inverter draws
+a current taken from a constant-gm reference. The pair's current, and with it
+its transconductance and swing, therefore holds over corners and supply. The
+range pin raises the reference current in the high range. Each resonator pin
+drives one buffer of two AC-coupled resistive-feedback inverters, which
+delivers a rail-to-rail clock into a 50 fF counter load. No trim is applied.
+
+The blocks are connected as shown below. The pair, the range bank and both
+buffers form the drawn core cell, while the bias block and the header are
+schematics.
+
+::
+
+   VDD --+------------------------+------------------------------+
+         |                        |                              |
+    [bias: constant-gm,      [header: PD switch, pass PMOS,  [header: PD switch]
+     start-up, PD]            replica, error amplifier]          | VDDB
+       |        | BIAS_P -------------^      | VDDI              |
+       | REF_LEG                    +--------+----------+   +----+-----+
+    +--+---------------------+      | pair: inverters,  |   | buffer P |--> CLK_P (50 fF)
+    | range bank: switched   |      | Rs, Cc, Rb, sense,|   +----^-----+
+    | rppd leg, RANGE decode |      | VM                |        |
+    +------------------------+      +--+------------+---+        |
+                                       | RES_P      | RES_N -----+--- resonator (bench MBVD)
+        drawn core: pair, range        |            |       +----v-----+
+        bank and both buffers          +------------+-------| buffer N |--> CLK_N (50 fF)
+                                                            +----------+
+
+2. Pins
+=======
+
+The pins of the top-level cell daubar are listed in the table below.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - Supply and ground.
+   * - pd
+     - input
+     - Power-down, active high. Static.
+   * - range
+     - input
+     - High range when high, low range (about half the core current) when
+       low. Static.
+   * - res_p, res_n
+     - analog
+     - Resonator terminals. The resonator is placed outside the IP.
+   * - clk_p, clk_n
+     - output
+     - Buffered rail-to-rail clocks, each into a 50 fF counter load.
+
+3. Operating conditions
+=======================
+
+The IP is specified over the conditions in the next table.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Minimum
+     - Maximum
+   * - Supply vdd
+     - 1.08 V
+     - 1.32 V
+   * - Temperature
+     - -40 degC
+     - 105 degC
+   * - Load on clk_p and clk_n
+     - 50 fF
+     - 50 fF
+
+Every characteristic is simulated at the five corners below. Each extreme of
+process and temperature is paired with the passives that hurt it most: the
+weakest pair with the lowest Rb Cc limits start-up, and the strongest pair
+with the highest Rb Cc limits latch and swing.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 28 14 14 18 26
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - rppd, MIM and HBT models
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 degC
+     - typical
+   * - slow_cold_low_rc
+     - ss
+     - 1.08 V
+     - -40 degC
+     - bcs
+   * - slow_hot_low_rc
+     - ss
+     - 1.08 V
+     - 105 degC
+     - bcs
+   * - fast_hot_high_rc
+     - ff
+     - 1.32 V
+     - 105 degC
+     - wcs
+   * - fast_cold_high_rc
+     - ff
+     - 1.32 V
+     - -40 degC
+     - wcs
+
+The testbenches use the bench resonator of the next table, a modified
+Butterworth-Van Dyke (MBVD) model.
+
+.. list-table:: Bench resonator
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Element
+     - Symbol
+     - Value
+   * - Static capacitance
+     - C0
+     - 1.0 pF
+   * - Series resistance of C0
+     - R0
+     - 0.5 ohm
+   * - Motional capacitance
+     - Cm
+     - 55 fF
+   * - Motional inductance
+     - Lm
+     - 130.6 nH
+   * - Motional resistance
+     - Rm
+     - 1.54 ohm
+
+These values give a series resonance fs of 1.878 GHz, an unloaded Q of
+1,000, and a parallel resonance 27,132 ppm above fs. The pair oscillates
+between the two.
+
+4. Electrical characteristics
+=============================
+
+The characteristics below are the rows of the sign-off configuration, each
+held at every corner it names. Steady-state figures are taken over the last
+100 ns of a transient that starts from a charged motional branch, and the
+negative resistance is taken from .ac with the motional branch replaced by a
+test current. The mismatch rows use 30 fixed-seed samples at the typical
+corner in the high range. Every figure is taken before calibration.
+
+.. include:: datasheet_figures.rst
+
+4.4 Plots
+---------
+
+The plots below are drawn from the run records of the same sign-off run.
+Where they show a corner that a row does not judge, the figure is measured
+by the bench's own measurement and is given for information.
+
+.. figure:: steady_waveform.png
+   :alt: Differential resonator voltage and both clocks over four periods
+
+   Differential resonator voltage (res_p minus res_n) and both clocks over
+   four periods at the typical corner in the high range, from the steady
+   bench of the |run| (|source|).
+
+.. figure:: pull_corners.png
+   :alt: Pull at the five corners in both ranges
+
+   Pull of the steady bench at the five corners in both ranges, with the
+   limits of the row pull_typical, which apply at the typical corner. From
+   the |run| (|source|).
+
+.. figure:: pull_histogram.png
+   :alt: Pull of each mismatch sample
+
+   Pull of each sample of the mismatch run at the typical corner in the high
+   range, with the mean and the sigma of the samples. From the |run|
+   (|source|).
+
+.. figure:: pull_supply.png
+   :alt: Pull against supply at the typical corner
+
+   Pull against supply at the typical corner in both ranges. The end points
+   come from the push bench and the middle point from the steady bench at
+   the corner's own supply. From the |run| (|source|).
+
+.. figure:: negres_frequency.png
+   :alt: Negative resistance seen by the motional branch against frequency
+
+   Series negative resistance seen by the motional branch against frequency
+   at the five corners, with the limit of each range. A dot marks the
+   oscillation point, where the reactance of the motional branch and the
+   load together is zero. From the negres bench of the |run| (|source|).
+
+5. Start-up and power-down
+==========================
+
+When PD is released, the constant-gm reference starts through its own
+start-up device, and the error amplifier of the header drives the pass
+device until the replica draws its set current. VDDI and the core current
+then settle, and the row start gives the time from PD release until both
+stay within 10 percent of their settled values. At the slow corners the
+replica cannot draw its set current, so the amplifier rails and the pass
+device is fully on.
+
+The oscillation grows from the small-signal negative resistance of the pair
+(rows negres_low and negres_high). The rows no_latch, start_growth and
+rest_on_resonator are taken from rest with the motional branch uncharged and
+a small differential kick, and show that the envelope grows at the
+resonator's frequency rather than the pair latching across C0. The latch is
+prevented by placing the coupling corner 1/(Rb Cc) above the pair's
+regeneration rate, and the row latch_margin gives the gain margin of the
+cross-coupled loop with the motional branch removed.
+
+When PD is asserted, the reference and the error amplifier are turned off,
+the pass device's gate is pulled to vdd, the power-down switch in series with
+the pass device and the buffer header opens, and both clocks are pulled low.
+The series switch is kept because a wide pass device alone leaks about 1 uA
+at fast silicon and 105 degC. The row idd_powerdown is taken with PD held
+high from power-up.
+
+6. Model
+========
+
+The Python model (numpy and scipy) predicts the pull, the swing and the phase
+noise from block-level figures that ngspice runs of the leaf cells give at
+the same corner: gm, output resistance, per-side node capacitance, coupling
+capacitance, gate bias resistance and gate-node admittance. The motional
+branch (Rm, Lm, Cm) sees a load of R0 and C0 in parallel with the circuit's
+admittance, and the pair's transadmittance is formed as a complex quantity
+through the coupling network (Cc into Rb in parallel with the gate
+capacitance), since the coupling lead shifts the pull by several hundred
+ppm. The oscillation point is the frequency where the imaginary part of the
+motional branch plus the load is zero, taken at the effective Gside whose
+real part balances the losses. The swing follows from a describing function
+of the current-limited pair. The phase noise is a Leeson estimate with the
+loaded Q and a noise factor from .noise, because ngspice has no periodic
+noise analysis, and it is labelled as an estimate. Its figures are the rows
+model_pull and phase_noise in section 4.1.
+
+7. Layout
+=========
+
+The core cell contains the pair, the range bank and both buffers, drawn from
+the kit's nmos, pmos, rppd and cmim PCells by a KLayout script. The
+inverters of the two sides are placed in common-centroid arrays with
+dummies, the coupling capacitors as a matched pair, and the gate bias and
+sense resistors interleaved. The buffer is drawn once and placed twice in
+mirror, so both resonator pins see the same load. The bias block and the
+header are not drawn, and the resonator stays outside the core.
+
+The figures of the drawn core in the next table come from the CI sign-off
+run of commit 2c1448a of the core configuration.
+
+.. list-table:: Drawn core
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Figure
+   * - Size
+     - 203.0 by 75.8 um
+   * - Area
+     - 15,393 um2
+   * - KLayout DRC
+     - no violation
+   * - netgen LVS
+     - 80 devices and 10 ports match
+   * - Extracted wiring capacitance
+     - 301 fF
+
+.. figure:: core_layout.png
+   :alt: Drawn core cell
+
+   The drawn core cell, with the pair in the centre and one buffer on each
+   side.
+
+8. Open items
+=============
+
+The items below stand on the sign-off's pending list, each with its reason.
+No release is cut while one of them stands.
+
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Reason
+   * - row model_pull
+     - There is no model bench yet, because the Python model of pull, swing
+       and noise is not built.
+   * - model
+     - The Python model with its tests (a known MBVD answer, a known complex
+       coupling transfer and a garbled input) is not built. The stretch row
+       phase_noise comes with it.
+   * - model fault
+     - The planted circuit fault that moves a figure of the model comes with
+       the model.
+   * - datasheet
+     - The datasheet with its plots comes with the model. This document is
+       its draft.
+   * - varactor bank
+     - The varactor tuning bank is a later block of the specification.
+   * - reference channel
+     - The matched reference channel for differential sensing is a later
+       block of the specification.
+   * - CI time
+     - The whole CI run of commit 2c1448a took 39 minutes on 8 cores against
+       the aim of 30, because a steady run of the extracted core took 201 to
+       333 s against its budget of 120 s with eight runs at a time.

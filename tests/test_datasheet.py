@@ -1,0 +1,136 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py   reading a sign-off run for the datasheet
+# ---------------------------------------------------------------------------
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import datasheet  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "datasheet")
+RUN = os.path.join(CASES, "run")
+
+
+def tables(run=RUN):
+    corners, rows = datasheet.read_config()
+    values = datasheet.read_values(os.path.join(run, "spec", "values.csv"))
+    return datasheet.figures_rst(run, "test run", corners, rows, values, datasheet.read_reasons(run))
+
+
+def table_row(text, name):
+    """Lines of one row of a generated list-table, from its name to the next row."""
+    start = text.index(f"   * - ``{name}``")
+    stop = text.find("   * - ", start + 1)
+    return text[start:stop if stop > 0 else None]
+
+
+# ---------------------------------------------------------------------------
+# values.csv
+# ---------------------------------------------------------------------------
+def test_values_are_read_with_their_settings():
+    values = datasheet.read_values(os.path.join(RUN, "spec", "values.csv"))
+    assert len(values) == 7
+    swing = [value for value in values if value["row"] == "swing"]
+    assert [value["value"] for value in swing] == [1415.48, 1685.69]
+    assert [value["params"] for value in swing] == [(("range_high", 0.0),), (("range_high", 1.0),)]
+    sigma = next(value for value in values if value["row"] == "pull_sigma")
+    assert (sigma["statistic"], sigma["count"], sigma["sample"]) == ("sigma", 30, None)
+    assert [value["sample"] for value in values if value["row"] == "duty_mismatch"] == [1, 2]
+
+
+def test_both_spellings_of_a_parameter_agree():
+    assert datasheet.parse_where("typical range_high=1.0") == datasheet.parse_where("typical range_high=1")
+    assert datasheet.parse_where("typical range_high=0") != datasheet.parse_where("typical range_high=1")
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_values(os.path.join(tmp_path, "values.csv"))
+    assert datasheet.main([str(tmp_path), "--run", "test run"]) == 1
+    assert datasheet.main([os.path.join(tmp_path, "absent"), "--run", "test run"]) == 1
+
+
+def test_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="fields"):
+        datasheet.read_values(os.path.join(CASES, "garbled", "spec", "values.csv"))
+    assert datasheet.main([os.path.join(CASES, "garbled"), "--run", "test run"]) == 1
+    for value in ("1.4.2", "nan", "", "1415 mV"):
+        path = tmp_path / "values.csv"
+        path.write_text(f"row,where,value,unit,netlist\nswing,typical range_high=0,{value},mVpp,schematic\n")
+        with pytest.raises(datasheet.DatasheetError, match=":2: value"):
+            datasheet.read_values(str(path))
+
+
+def test_row_that_the_configuration_lacks_fails(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nswang,typical,1.0,mVpp,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="swang"):
+        tables(str(run))
+
+
+# ---------------------------------------------------------------------------
+# tables
+# ---------------------------------------------------------------------------
+def test_figures_are_placed_and_nothing_is_invented():
+    text = tables()
+    swing = table_row(text, "swing")
+    assert "| 1,415\n       | 1,686" in swing
+    assert swing.count("not measured") == 8
+    negres = table_row(text, "negres_low")
+    assert "- 5.07\n" in negres and negres.count("not measured") == 4
+    assert "5.90 (sigma of 30)" in table_row(text, "pull_sigma")
+    assert "47.6 to 48.9 (2 of 30 samples)" in table_row(text, "duty_mismatch")
+
+
+def test_unmeasured_rows_give_the_run_reason():
+    text = tables()
+    assert "``model_pull``: there is no [[bench]] named model yet (pending: the model is not built yet)" in text
+    assert "``phase_noise``: there is no [[bench]] named model yet" in text
+    assert "``swing``: the run gives no reason" in text
+
+
+def test_source_follows_the_netlists_of_the_run(tmp_path):
+    assert "schematic netlists" in tables()
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    (run / "netlists").mkdir()
+    for name in ("daubar_core.spice", "daubar_bias.schematic.spice", "daubar_header.schematic.spice"):
+        (run / "netlists" / name).write_text("")
+    text = tables(str(run))
+    assert "|source| replace:: extracted core, with daubar_bias and daubar_header as schematics" in text
+    assert "- extracted core\n" in table_row(text, "swing")
+
+
+def test_number_format():
+    assert datasheet.number(22439.6) == "22,440"
+    assert datasheet.number(5.17008) == "5.17"
+    assert datasheet.number(0.540025) == "0.540"
+    assert datasheet.number(-120.0) == "-120"
+    assert datasheet.number(0.0) == "0"
+
+
+# ---------------------------------------------------------------------------
+# run folders
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["typical_range_high_1", "typical_range_high_1.0"])
+def test_run_folder_in_either_spelling(tmp_path, name):
+    (tmp_path / "spec" / "steady" / name).mkdir(parents=True)
+    found = datasheet.run_folder(str(tmp_path), "steady", "typical", (("range_high", 1.0),))
+    assert os.path.basename(found) == name
+    with pytest.raises(datasheet.DatasheetError, match="no run folder"):
+        datasheet.run_folder(str(tmp_path), "steady", "typical", (("range_high", 0.0),))
+
+    (tmp_path / "spec" / "steady" / f"{name}_sample_3").mkdir()
+    found = datasheet.run_folder(str(tmp_path), "steady", "typical", (("range_high", 1.0),), 3)
+    assert os.path.basename(found) == f"{name}_sample_3"
+
+
+def test_run_folder_spelled_twice_fails(tmp_path):
+    for name in ("typical_range_high_1", "typical_range_high_1.0"):
+        (tmp_path / "spec" / "steady" / name).mkdir(parents=True)
+    with pytest.raises(datasheet.DatasheetError, match="more than one"):
+        datasheet.run_folder(str(tmp_path), "steady", "typical", (("range_high", 1.0),))

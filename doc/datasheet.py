@@ -20,7 +20,7 @@ import measure  # noqa: E402
 
 CONFIG = os.path.join(ROOT, "signoff", "daubar.toml")
 DOC = os.path.join(ROOT, "doc")
-DEFAULT_RUN = "build/signoff/daubar"
+DEFAULT_RUN = os.path.relpath(os.path.join(ROOT, "build", "signoff", "daubar"))
 FIGURES_RST = "datasheet_figures.rst"
 
 RANGE_NAMES = {0.0: "low", 1.0: "high"}
@@ -53,7 +53,10 @@ class SpecRow:
         self.at = {}
         for name, values in entry.get("at", {}).items():
             values = values if isinstance(values, list) else [values]
-            self.at[name] = [float(value) for value in values]
+            try:
+                self.at[name] = [float(value) for value in values]
+            except ValueError:
+                raise DatasheetError(f"row {self.name}: at {name} = {values} is not numeric") from None
 
     def combinations(self):
         """Every parameter setting of the row, as sorted (name, value) tuples."""
@@ -321,7 +324,7 @@ def source_of(row, found, label):
     if not found:
         return DASH
     if row.bench == "model":
-        return "model, estimate from .noise" if row.name == "phase_noise" else "model against transistors"
+        return "model, estimate from .noise" if row.name == "phase_noise" else f"model against {label}"
     return label
 
 
@@ -399,7 +402,9 @@ def unplaced(values, rows, corners):
     known = {row.name: row for row in rows}
     left = []
     for value in values:
-        row = known[value["row"]]
+        row = known.get(value["row"])
+        if row is None:
+            continue
         if row.samples:
             fits = value["statistic"] == row.statistic and (row.statistic or value["sample"] is not None)
         else:
@@ -410,7 +415,8 @@ def unplaced(values, rows, corners):
 
 
 def figures_rst(run, label, corners, rows, values, reasons):
-    table = index_values(values, rows)
+    left = [id(value) for value in unplaced(values, rows, corners)]
+    table = index_values([value for value in values if id(value) not in left], rows)
     source, netlists = run_source(run, values)
     spec_rows = [row for row in rows if row.locked and not row.samples]
     own_rows = [row for row in rows if not row.locked and not row.samples]

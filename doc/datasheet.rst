@@ -244,9 +244,9 @@ cross-coupled loop with the motional branch removed.
 When PD is asserted, the reference and the error amplifier are turned off,
 the pass device's gate is pulled to vdd, the power-down switch in series with
 the pass device and the buffer header opens, and both clocks are pulled low.
-The series switch is kept because a wide pass device alone leaks about 1 uA
-at fast silicon and 105 degC. The row idd_powerdown is taken with PD held
-high from power-up.
+The series switch is kept because a wide pass device with its gate at vdd
+still leaks at fast silicon and 105 degC. The row idd_powerdown is taken
+with PD held high from power-up.
 
 6. Model
 ========
@@ -258,8 +258,8 @@ capacitance, gate bias resistance and gate-node admittance. The motional
 branch (Rm, Lm, Cm) sees a load of R0 and C0 in parallel with the circuit's
 admittance, and the pair's transadmittance is formed as a complex quantity
 through the coupling network (Cc into Rb in parallel with the gate
-capacitance), since the coupling lead shifts the pull by several hundred
-ppm. The oscillation point is the frequency where the imaginary part of the
+capacitance), because the coupling lead adds a reactive current that moves
+the pull. The oscillation point is the frequency where the imaginary part of the
 motional branch plus the load is zero, taken at the effective Gside whose
 real part balances the losses. The swing follows from a describing function
 of the current-limited pair. The phase noise is a Leeson estimate with the

@@ -105,6 +105,16 @@ def test_source_follows_the_netlists_of_the_run(tmp_path):
     assert "- extracted core\n" in table_row(text, "swing")
 
 
+def test_value_at_a_setting_the_row_lacks_is_left_out(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nidd_low,typical range_high=1.0,1.58,mA,schematic\n")
+    corners, rows = datasheet.read_config()
+    values = datasheet.read_values(str(run / "spec" / "values.csv"))
+    assert datasheet.unplaced(values, rows, corners) == values
+    assert "1.58" not in table_row(tables(str(run)), "idd_low")
+
+
 def test_number_format():
     assert datasheet.number(22439.6) == "22,440"
     assert datasheet.number(5.17008) == "5.17"
@@ -134,3 +144,4 @@ def test_run_folder_spelled_twice_fails(tmp_path):
         (tmp_path / "spec" / "steady" / name).mkdir(parents=True)
     with pytest.raises(datasheet.DatasheetError, match="more than one"):
         datasheet.run_folder(str(tmp_path), "steady", "typical", (("range_high", 1.0),))
+

@@ -25,6 +25,7 @@ FIGURES_RST = "datasheet_figures.rst"
 
 RANGE_NAMES = {0.0: "low", 1.0: "high"}
 DPI = 120
+PNG_KB = 100
 WAVEFORM_PERIODS = 4
 
 
@@ -586,6 +587,12 @@ def plot_waveform(plt, data):
     return save(plt, figure, "steady_waveform.png")
 
 
+def tick_label(corner):
+    """Corner name on two lines, the passives on the second (fast_hot, high_rc)."""
+    parts = corner.rsplit("_", 2)
+    return corner if len(parts) < 3 else f"{parts[0]}\n{parts[1]}_{parts[2]}"
+
+
 def plot_pull_corners(plt, corners, pulls, row):
     names = [corner["name"] for corner in corners]
     figure, axes = plt.subplots(figsize=(6.4, 3.6))
@@ -596,7 +603,7 @@ def plot_pull_corners(plt, corners, pulls, row):
         if bound is not None:
             axes.axhline(bound, color="C3", linestyle="--", linewidth=1)
     axes.plot([], [], color="C3", linestyle="--", label=f"{row.name} limits (typical)")
-    axes.set_xticks(range(len(names)), [name.replace("_", "\n") for name in names])
+    axes.set_xticks(range(len(names)), [tick_label(name) for name in names])
     axes.set_ylabel("pull (ppm)")
     axes.legend(fontsize=8)
     return save(plt, figure, "pull_corners.png")
@@ -694,7 +701,10 @@ def main(argv=None):
         return 1
 
     for path in written:
-        print(f"wrote {os.path.relpath(path, ROOT)} ({os.path.getsize(path) / 1e3:.0f} kB)")
+        size = os.path.getsize(path) / 1e3
+        print(f"wrote {os.path.relpath(path, ROOT)} ({size:.0f} kB)")
+        if path.endswith(".png") and size > PNG_KB:
+            print(f"datasheet.py: note: {os.path.basename(path)} is over {PNG_KB} kB", file=sys.stderr)
     return 0
 
 

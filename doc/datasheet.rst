@@ -22,7 +22,7 @@ a current taken from a constant-gm reference. The pair's current, and with it
 its transconductance and swing, therefore holds over corners and supply. The
 range pin raises the reference current in the high range. Each resonator pin
 drives one buffer of two AC-coupled resistive-feedback inverters, which
-delivers a rail-to-rail clock into a 50 fF counter load. No trim is applied.
+delivers a rail-to-rail clock into a 50 fF counter load.
 
 The blocks are connected as shown below. The pair, the range bank and both
 buffers form the drawn core cell, while the bias block and the header are
@@ -97,7 +97,7 @@ The IP is specified over the conditions in the next table.
      - 50 fF
 
 Every characteristic is simulated at the five corners below. Each extreme of
-process and temperature is paired with the passives that hurt it most: the
+process and temperature is paired with the passives that hurt it most. The
 weakest pair with the lowest Rb Cc limits start-up, and the strongest pair
 with the highest Rb Cc limits latch and swing.
 
@@ -174,7 +174,8 @@ held at every corner it names. Steady-state figures are taken over the last
 100 ns of a transient that starts from a charged motional branch, and the
 negative resistance is taken from .ac with the motional branch replaced by a
 test current. The mismatch rows use 30 fixed-seed samples at the typical
-corner in the high range. Every figure is taken before calibration.
+corner in the high range. No trim is applied, so every figure is taken
+before calibration.
 
 .. include:: datasheet_figures.rst
 

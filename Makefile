@@ -13,14 +13,19 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup steady test unit signoff layout layout-png datasheet clean
+.PHONY: all setup plot-setup steady test unit signoff layout layout-png datasheet clean
 
 all: steady
 
-# python packages the benches and tests import, where missing
+# python packages the benches, the model and the tests import, where missing
 setup:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check "numpy>=2" pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check "numpy>=2" scipy pytest
+
+# the datasheet's plots also need matplotlib, which CI does not
+plot-setup: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 
 # steady bench at typical, both ranges
 steady: setup layout
@@ -51,7 +56,7 @@ layout-png: layout
 
 # datasheet plots and tables from the sign-off run in build/signoff/daubar,
 # named by RUN
-datasheet: setup
+datasheet: plot-setup
 	@test -n "$(strip $(RUN))" || { echo 'make datasheet: name the run, e.g. RUN="CI sign-off run of commit abc1234"' >&2; exit 1; }
 	$(PYTHON) doc/datasheet.py build/signoff/daubar --run "$(RUN)"
 

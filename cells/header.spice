@@ -49,7 +49,7 @@ xmp_off   gate    pd_b    vdd   vdd   sg13_lv_pmos  w=1u  l=0.13u  ng=1  $ pass 
 * ---------------------------------------------------------------------------
 * buffer supply
 * ---------------------------------------------------------------------------
-xmhb_1  mid_b  pd_sw  vdd    vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15  $ buffers draw a third of the core
+xmhb_1  mid_b  pd_sw  vdd    vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15  $ stacked like the core header, for the same leakage
 xmhb_2  vddb   pd_sw  mid_b  vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15
 xcdb    vddb   vss  cap_cmim  w=50u  l=50u  $ 3.8 pF: lowers the supply impedance the clock drivers see
 

@@ -45,7 +45,7 @@ xrs_pn  drain_p_n  res_n  vss  rppd  w=2.5u  l=1.3u
 * ---------------------------------------------------------------------------
 xcc_p  g_p  res_n  cap_cmim  w=18u  l=18u  $ 0.49 pF
 xcc_n  g_n  res_p  cap_cmim  w=18u  l=18u
-xrb_p  g_p  vm  vss  rppd  w=1u  l=1.5u  $ 455 ohm: latch margin 1.8 dB at fast_cold_high_rc, high range
+xrb_p  g_p  vm  vss  rppd  w=1u  l=1.5u  $ 455 ohm: latch margin 1.65 dB at fast_cold_high_rc, high range
 xrb_n  g_n  vm  vss  rppd  w=1u  l=1.5u
 
 * ---------------------------------------------------------------------------

@@ -13,13 +13,14 @@ resonator's series resonance, together with its spread under mismatch and
 supply, because any spread that the circuit adds is read as mass.
 
 A current-reuse complementary cross-coupled pair places a negative
-resistance across the resonator. Each side is an NMOS and a PMOS that switch
-together, with an rppd drain resistor that holds the pair in current-limited
-mode, and the cross-coupling is AC-coupled through MIM capacitors with gate
-bias resistors to the half-supply node VM. The pair runs from its own supply
-VDDI, which a regulator in the header sets so that a replica inverter draws
-a current taken from a constant-gm reference. The pair's current, and with it
-its transconductance and swing, therefore holds over corners and supply. The
+resistance across the resonator. Each side is an inverter of NMOS and PMOS
+units whose drains reach the resonator pin through rppd drain resistors. The
+cross-coupling is AC-coupled through MIM capacitors, and gate bias resistors
+return both gates to the common-mode node VM, which sense resistors hold at
+the mean of the two pins. The pair runs from its own supply VDDI, which a
+regulator in the header sets so that a replica inverter draws a current taken
+from a constant-gm reference. The pair's current, and with it its
+transconductance and swing, therefore holds over corners and supply. The
 range pin raises the reference current in the high range. Each resonator pin
 drives one buffer of two AC-coupled resistive-feedback inverters, which
 delivers a rail-to-rail clock into a 50 fF counter load.
@@ -252,21 +253,47 @@ with PD held high from power-up.
 6. Model
 ========
 
-The Python model (numpy and scipy) predicts the pull, the swing and the phase
-noise from block-level figures that ngspice runs of the leaf cells give at
-the same corner: gm, output resistance, per-side node capacitance, coupling
-capacitance, gate bias resistance and gate-node admittance. The motional
-branch (Rm, Lm, Cm) sees a load of R0 and C0 in parallel with the circuit's
-admittance, and the pair's transadmittance is formed as a complex quantity
-through the coupling network (Cc into Rb in parallel with the gate
-capacitance), because the coupling lead adds a reactive current that moves
-the pull. The oscillation point is the frequency where the imaginary part of the
-motional branch plus the load is zero, taken at the effective Gside whose
-real part balances the losses. The swing follows from a describing function
-of the current-limited pair. The phase noise is a Leeson estimate with the
-loaded Q and a noise factor from .noise, because ngspice has no periodic
-noise analysis, and it is labelled as an estimate. Its figures are the rows
-model_pull and phase_noise in section 4.1.
+The Python model (model/, numpy and scipy) gives the pull, the swing and a
+phase-noise estimate from block-level figures of the pair. The motional
+branch Zm = Rm + j w Lm + 1/(j w Cm) sees the load Zload, which is R0 and C0
+in parallel with the circuit's differential admittance::
+
+    Yc = (Y_P + Y_N - Gside_P H_P - Gside_N H_N) / 4 + Ypins,
+
+where Y_P and Y_N hold each output node's conductance and capacitance and
+the other side's Cc branch, H = j w Cc / (j w Cc + 1/Rb + j w Cg) is the
+complex coupling transfer into each gate, Gside is each inverter's
+short-circuit transadmittance with its phase, and Ypins is the coupling
+straight between the pins. The oscillation point is where
+Im[Zm + Zload] = 0, and the negative resistance is -Re[Zload] there.
+
+The figures come from ngspice runs of the whole IP at the corner, with the
+extracted core: four .ac copies, each driving one pin or one gate with VM,
+VDDI and VDDB held at AC ground as they are in differential operation, give
+the two-port and the gate admittances at 1.92 GHz. A short transient drives
+both pins in antiphase at six amplitudes, and the fundamental of the pin
+current gives the describing function of the current-limited pair as a
+complex scale on Gside. The model solves for the amplitude and frequency at
+which Zm + Zload = 0, which gives the pull at the large-signal balance and
+the swing. The phase noise is the Leeson estimate::
+
+    L(df) = 10 log[(2 F k T / Ps) (1 + (f0 / (2 QL df))^2)],
+
+with Ps = Vpk^2 / (2 Rtot), Rtot the total loss resistance at the pins
+(resonator and circuit), QL from the slope of the total susceptance, and F
+the circuit's noise current across the pins from .noise plus the
+resonator's own, over that of Rtot alone. ngspice has no periodic noise
+analysis, so the figure is an estimate from .noise at the operating point.
+The model bench compares the model's pull with one steady run of the
+transistors at the same corner (row model_pull).
+
+.. include:: datasheet_model.rst
+
+The model takes its figures from the same cells as the transistor runs, so
+a slip in a cell moves the model's figures with it. Its planted fault draws
+each Cc at half its area. It moves the model's coupling and negative
+resistance, and the negres bench, a short bench, catches it at every corner
+with negres_low.
 
 7. Layout
 =========

@@ -292,3 +292,53 @@ device, which routing does not reach.
      - Rb 455 ohm (kept), then the range leg 9.1 kohm for a range ratio
        of 0.540.
      - 4.53 ohm; latch margin 1.65 dB.
+
+15. Model swing from a DC transfer curve
+========================================
+
+The first model took each side's describing function from a DC sweep of its
+gate with the output held at its operating point. At typical in the low
+range it predicted 4,140 mVpp against 1,415 mVpp on the transistors and a
+pull 3 percent high, because with the output held the inverter's current
+never limits. The pins are now driven in antiphase at 1.92 GHz about their
+operating point for 4 ns, at six amplitudes, and the fundamental of the pin
+current gives the large-signal admittance from which the effective scale of
+Gside follows. The model then reads 1,423 and 1,685 mVpp against 1,416 and
+1,685 mVpp on the transistors (model bench at typical, extracted core,
+commit 00d36b9).
+
+16. Coupling straight between the pins
+======================================
+
+The first decomposition of the port runs assigned all of Y11 to the sides
+and all of Y12 to Gside H. The model's small-signal pull in the low range
+then read 22,900 ppm while the measured two-port gave 22,569 ppm. Y12 held
+35 fF of coupling straight from pin to pin, from the extracted wiring, which
+the model had dropped. It is now a model parameter of its own (the part of
+Y12 and Y21 beyond Gside H), and the model's small-signal point agrees with
+the two-port and with the negres bench (5.17 and 8.14 ohm).
+
+17. Drive runs too slow for the model's budget
+==============================================
+
+The first drive deck (seven amplitudes, 6 ns, 2 ps step) took 155 s of one
+core, which with the steady run put the model bench near 400 s. Six
+amplitudes over 4 ns with a 5 ps step take 37 s and move the model's pull by
+4 ppm and its swing by 10 mVpp. The model bench now takes about 260 s, over
+its 200 s budget, because its steady run of the extracted core alone takes
+about 210 s.
+
+18. Circuit faults that the model follows
+=========================================
+
+The model's fault was first aimed at model_pull. Three slips were planted in
+copies and run through the model bench at typical: the PMOS units drawn at
+the NMOS width, the sense resistors at a tenth of their length, and the VM
+capacitors at a tenth of their side. The first two moved the model's figures
+with the transistors' (pull error 0.98 and 1.10 percent, and 0.89 and 0.92
+percent), because the model takes its parameters from the same cells, so
+model_pull cannot catch them. The third shorted res_p to the substrate in
+the drawn core and was not simulated. The model's fault is therefore a slip
+that moves the model's own figures (Cc at half its area, which moves the
+coupling and the negative resistance) and is caught by negres_low, a short
+bench.

@@ -114,6 +114,7 @@ def main():
         "cnode_n_ff":          1e15 * oscillator.side_n.cnode,
         "coupling_p":          abs(oscillator.side_p.coupling(w)),
         "coupling_n":          abs(oscillator.side_n.coupling(w)),
+        "pin_c_ff":            1e15 * oscillator.pin_c,
     }
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -121,8 +122,15 @@ def main():
             continue
         print(f"{name} = {value:.6g}")
 
+    compression = oscillator.compression
     record = {"op": op, "noise_a2_per_hz": noise, "temperature_k": temperature,
-              "side_p": vars(oscillator.side_p), "side_n": vars(oscillator.side_n), "figures": figures}
+              "side_p": {name: float(value) for name, value in vars(oscillator.side_p).items()},
+              "side_n": {name: float(value) for name, value in vars(oscillator.side_n).items()},
+              "pins": {"g": oscillator.pin_g, "c": oscillator.pin_c},
+              "compression": {"amplitude": compression.amplitude.tolist(),
+                              "scale_re": compression.scale.real.tolist(),
+                              "scale_im": compression.scale.imag.tolist()},
+              "figures": figures}
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump(record, handle, indent=1)
 

@@ -145,3 +145,29 @@ def test_run_folder_spelled_twice_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="more than one"):
         datasheet.run_folder(str(tmp_path), "steady", "typical", (("range_high", 1.0),))
 
+
+
+# ---------------------------------------------------------------------------
+# model records
+# ---------------------------------------------------------------------------
+def test_model_record_is_read(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    bad = run / "spec" / "model" / "typical_range_high_1" / "model.json"
+    shutil.copy(run / "spec" / "model" / "typical_range_high_0" / "model.json", bad)
+    text = datasheet.model_rst("test run", datasheet.model_records(str(run)))
+    assert "     - 22,643\n     - 22,643" in text
+    assert "     - 7.10 / 7.10" in text
+
+
+def test_garbled_model_record_fails():
+    with pytest.raises(datasheet.DatasheetError, match="x0.9"):
+        datasheet.model_records(RUN)
+
+
+def test_missing_model_record_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    os.remove(run / "spec" / "model" / "typical_range_high_0" / "model.json")
+    with pytest.raises(datasheet.DatasheetError, match="model.json"):
+        datasheet.model_records(str(run))

@@ -479,7 +479,7 @@ MODEL_FIGURES = [
     ("small_signal_pull_ppm", "pull, small signal",                    "ppm"),
     ("model_pull_ppm",        "pull, model at its balance",            "ppm"),
     ("pull_ppm",              "pull, transistors (steady run)",        "ppm"),
-    ("pull_err_pct",          "model pull error",                      "%"),
+    ("pull_err_pct",          "model pull error",                      "percent"),
     ("model_swing_mvpp",      "swing, model",                          "mVpp"),
     ("swing_mvpp",            "swing, transistors (steady run)",       "mVpp"),
     ("tank_ohm",              "total loss resistance Rtot",            "ohm"),

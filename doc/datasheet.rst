@@ -291,9 +291,11 @@ transistors at the same corner (row model_pull).
 
 The model takes its figures from the same cells as the transistor runs, so
 a slip in a cell moves the model's figures with it. Its planted fault draws
-each Cc at half its area. It moves the model's coupling and negative
-resistance, and the negres bench, a short bench, catches it at every corner
-with negres_low.
+each Cc at half its area. At typical in the low range the model bench then
+reads Cc 249 fF, a coupling transfer of 0.393 and 3.04 ohm (signoff sim of
+commit 00d36b9 with the patch applied), and the negres bench, a short bench,
+catches it at every corner with negres_low (2.55 to 3.24 ohm in the CI
+sign-off run of commit 4fc131a).
 
 7. Layout
 =========
@@ -307,7 +309,8 @@ mirror, so both resonator pins see the same load. The bias block and the
 header are not drawn, and the resonator stays outside the core.
 
 The figures of the drawn core in the next table come from the CI sign-off
-run of commit 2c1448a of the core configuration.
+run of commit 4fc131a of the core configuration, and the size is the
+bounding box of the cell that the same run drew.
 
 .. list-table:: Drawn core
    :header-rows: 1
@@ -330,7 +333,7 @@ run of commit 2c1448a of the core configuration.
    :alt: Drawn core cell
 
    The drawn core cell, with the pair in the centre and one buffer on each
-   side.
+   side, drawn by ``make layout-png`` from the layout of commit 4fc131a.
 
 8. Open items
 =============
@@ -344,25 +347,13 @@ No release is cut while one of them stands.
 
    * - Item
      - Reason
-   * - row model_pull
-     - There is no model bench yet, because the Python model of pull, swing
-       and noise is not built.
-   * - model
-     - The Python model with its tests (a known MBVD answer, a known complex
-       coupling transfer and a garbled input) is not built. The stretch row
-       phase_noise comes with it.
-   * - model fault
-     - The planted circuit fault that moves a figure of the model comes with
-       the model.
-   * - datasheet
-     - The datasheet with its plots comes with the model. This document is
-       its draft.
    * - varactor bank
      - The varactor tuning bank is a later block of the specification.
    * - reference channel
      - The matched reference channel for differential sensing is a later
        block of the specification.
    * - CI time
-     - The whole CI run of commit 2c1448a took 39 minutes on 8 cores against
-       the aim of 30, because a steady run of the extracted core took 201 to
-       333 s against its budget of 120 s with eight runs at a time.
+     - The whole CI run of commit 4fc131a took 31 minutes on 8 cores
+       against the aim of 30, because a steady run of the extracted core
+       took 197 to 250 s against its budget of 120 s with eight runs at a
+       time.

@@ -59,7 +59,8 @@ the case.
      - breaks model_pull
      - The model reads Rb and the gate-node admittance and forms the complex
        transadmittance.
-     - row model_pull; not built yet (on the pending list)
+     - row model_pull; tests test_coupling_transfer and
+       test_port_data_gives_the_sides_back
    * - R7
      - The swing budget used the resonator's loss alone and the whole pair
        current.
@@ -78,7 +79,7 @@ the case.
        edge.
      - stretch row only
      - Budget -120 dBc/Hz, printed with swing, QL and F.
-     - row phase_noise; not built yet (on the pending list)
+     - row phase_noise (stretch), model bench
 
 2. Cases from the second review
 ===============================
@@ -110,11 +111,11 @@ cut at the shortest bench that shows it.
      - The wiring that joins the pair, range bank and buffers is never
        checked by LVS or extracted, so a swapped gate net between the
        drawn cells passes every check.
-     - not built yet: nothing is drawn in this first cut
-     - The pair, range bank and both buffers are to be drawn as one wired
-       core cell, which signoff checks by DRC and LVS, extracts and
-       simulates.
-     - pending row core-cell
+     - open in the first cut, where nothing was drawn
+     - The pair, range bank and both buffers are drawn as one wired core
+       cell, which signoff checks by DRC and LVS, extracts and simulates.
+     - signoff/core.toml (DRC, LVS, extracted negres_low); planted fault
+       cc_own_side, caught by LVS
 
 3. Finding from simulation
 ==========================
@@ -219,7 +220,7 @@ row or run that covers it here.
      - The regulator holds VDDI, so pushing does not rest on the mode. The
        steady bench prints each output's peaks against VDDI, and the mode
        is reported in the README.
-     - steady bench figures; row model_pull (later)
+     - steady bench figures; row model_pull
    * - R21
      - A PMOS diode and rppd reference moves its current about 40 percent
        over the supply.
@@ -281,3 +282,50 @@ ranges at each crossing.
 Every block works at every crossing and every row that these benches carry
 holds there, so no crossing was added as a corner. The range ratio, which is
 a row at typical only, reads 0.53 to 0.56 at the crossings.
+
+6. Findings from the model
+==========================
+
+The model bench at typical (CI sign-off run of commit 4fc131a, extracted core) gave three findings
+that no row carries. None of them breaks a row, and each is recorded for
+the next revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 24 26
+
+   * - Id
+     - Finding
+     - Figures at typical, low / high range
+     - Consequence
+   * - M1
+     - The tank's loaded Q is well below the plan's 600, because the pair
+       loads the pins more than the plan assumed. Across the pins the
+       output nodes' own conductance (the devices through Rs, the sense
+       resistors and the buffer inputs) and the Cc branches into the gate
+       bias together load them more than twice as much as the resonator's
+       own parallel loss.
+     - QL 264 / 237; Rtot 799 / 719 ohm against about 1.5 kohm planned;
+       across the pins the resonator 0.40 / 0.40 mS, the output nodes
+       0.52 / 0.68 mS and the Cc branches 0.37 / 0.35 mS
+     - The phase-noise estimate still reads -129.1 dBc/Hz in both ranges,
+       9 dB better than the stretch row. A pair with a higher output
+       resistance would gain the most here.
+   * - M2
+     - The gate node carries 355 to 385 fF, about three quarters of Cc,
+       so the coupling network passes only a little over half of the other
+       side's swing to each gate.
+     - coupling transfer 0.567 / 0.548; Cc 493 fF; Rb 431 / 427 ohm
+     - The drive lost in the coupling is made up by the pair's current. A
+       larger Cc would add capacitance across the resonator and lower the
+       pull.
+   * - M3
+     - The model's pull at its large-signal balance sits about 0.9 percent
+       above the transistors' in both ranges, while its small-signal point
+       is within 0.6 percent. The drive runs last 4 ns and hold the pins'
+       DC level, so the slow shift of the pins, VM and VDDI under
+       oscillation is not in them.
+     - model 22,643 / 22,671 ppm; transistors 22,440 / 22,462 ppm; small
+       signal 22,570 / 22,441 ppm
+     - Row model_pull holds (0.91 and 0.93 percent against 2). The swing
+       agrees within 10 mVpp (1,423 / 1,685 against 1,415 / 1,685 mVpp).

@@ -303,7 +303,7 @@ pull 3 percent high, because with the output held the inverter's current
 never limits. The pins are now driven in antiphase at 1.92 GHz about their
 operating point for 4 ns, at six amplitudes, and the fundamental of the pin
 current gives the large-signal admittance from which the effective scale of
-Gside follows. The model then reads 1,423 and 1,685 mVpp against 1,416 and
+Gside follows. The model then reads 1,423 and 1,685 mVpp against 1,415 and
 1,685 mVpp on the transistors (model bench at typical, extracted core,
 commit 00d36b9).
 
@@ -339,6 +339,10 @@ with the transistors' (pull error 0.98 and 1.10 percent, and 0.89 and 0.92
 percent), because the model takes its parameters from the same cells, so
 model_pull cannot catch them. The third shorted res_p to the substrate in
 the drawn core and was not simulated. The model's fault is therefore a slip
-that moves the model's own figures (Cc at half its area, which moves the
-coupling and the negative resistance) and is caught by negres_low, a short
-bench.
+that moves the model's own figures and is caught by negres_low, a short
+bench: Cc at half its area. Under that patch the model bench at typical read
+Cc 249 fF, a coupling transfer of 0.393 and 3.04 ohm in the low range (493 fF,
+0.567 and 5.17 ohm without it) with a pull error of 0.84 percent, and the
+negres bench read 2.55 to 3.24 ohm at the five corners (signoff sim of
+commit 00d36b9 with the patch applied). The CI sign-off run of commit
+4fc131a catches it the same way.

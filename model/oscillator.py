@@ -100,10 +100,6 @@ class Side:
         return ycc * yg / (ycc + yg)
 
 
-def coupling_lead_deg(side, w):
-    return math.degrees(np.angle(side.coupling(w)))
-
-
 # ---------------------------------------------------------------------------
 # describing function
 # ---------------------------------------------------------------------------
@@ -157,11 +153,11 @@ class Compression:
 # ---------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Oscillator:
-    side_p:     Side
-    side_n:     Side
-    w_fit:      float
-    pin_g:       float = 0.0          # admittance straight between the pins, S
-    pin_c:       float = 0.0          # F
+    side_p:      Side
+    side_n:      Side
+    w_fit:       float
+    pin_g:       float = 0.0              # straight between the pins, S
+    pin_c:       float = 0.0              # straight between the pins, F
     resonator:   Resonator = Resonator()
     compression: Compression = None
 
@@ -174,6 +170,7 @@ class Oscillator:
         return self.side_n.go + 1j * w * self.side_n.cnode + self.side_p.coupling_load(w)
 
     def loss_admittance(self, w):
+        """Every part of the circuit's admittance but the gates' drive."""
         pins = self.pin_g + 1j * w * self.pin_c
         return (self.self_admittance_p(w) + self.self_admittance_n(w)) / 4.0 + pins
 

@@ -14,8 +14,10 @@ reference. The pair's current, and with it its transconductance and swing,
 therefore holds over corners and supply. The range pin switches a leg of the
 reference resistor, which raises the set current in the high range. The pair,
 the range bank and both buffers are drawn as one core cell, and every row runs
-on its extracted netlist. The bias block and the header stay schematic. The
-Python model is not built yet.
+on its extracted netlist. The bias block and the header stay schematic. A
+Python model (model/) predicts the pull, the swing and a phase-noise estimate
+from block-level figures of the same netlists, and the datasheet is in
+doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -61,14 +63,14 @@ The pins of the top level are given in the next table.
 ## 2. Results
 
 Every figure below comes from the sign-off run that .ci/run made of commit
-2c1448a on a clean clone with an empty HOME on 2026-12-23 (`make test`,
-verdicts SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
-signoff/daubar.toml, where only the model's row is open). In every row the
-pair, the range bank and both buffers are the extracted core (capacitance
-only), while the bias block and the header are simulated as schematics; the
-sign-off table calls such a mixed netlist "schematic" because two blocks have
-no layout. Where a row covers every corner, its worst case is given with the
-corner and range where it occurs.
+4fc131a on a clean clone with an empty HOME on 2026-12-23 (`make test`,
+verdict SIGNOFF PASS for both signoff/core.toml and signoff/daubar.toml). In
+every row the pair, the range bank and both buffers are the extracted core
+(capacitance only), while the bias block and the header are simulated as
+schematics; the sign-off table calls such a mixed netlist "schematic" because
+two blocks have no layout. The model's rows come from the model, whose
+parameters are measured on the same netlists. Where a row covers every
+corner, its worst case is given with the corner and range where it occurs.
 
 | Row | Figure | Where | Limit | Status |
 |---|---|---|---|---|
@@ -88,17 +90,25 @@ corner and range where it occurs.
 | idd_high | 1.88 mA | typical, 1.2 V | at most 3.0 mA | met |
 | idd_low | 1.43 mA | typical, 1.2 V | at most 2.2 mA | met |
 | idd_powerdown | 1.11 uA | fast_hot_high_rc, high range | at most 2.0 uA | met |
-| model_pull | no model yet | typical | at most 2 % | pending |
-| phase_noise (stretch) | no model yet | typical, high range | -120 dBc/Hz | not measured |
+| model_pull | 0.91 % (low range), 0.93 % (high range); model 22,643 and 22,671 ppm against 22,440 and 22,462 ppm | typical | at most 2 % | met |
+| phase_noise (stretch) | -129.1 dBc/Hz at 100 kHz, an estimate from .noise (swing 1,685 mVpp, QL 237, F 4.44) | typical, high range | at most -120 dBc/Hz | met |
 | negres_high (own row) | 5.36 ohm | slow_hot_low_rc | at least 3.9 ohm | met |
 | start (own row) | 14.9 ns | slow_cold_low_rc | at most 20 ns | met |
 | range_ratio (own row) | 0.540 (0.614 mA over 1.137 mA) | typical | at most 0.55 | met |
 | buffer_quiet (own row) | 0 clock edges | every corner | none | met |
 | core: DRC, LVS, negres_low extracted | clean, matched, 4.55 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
 
-The drawn core measures 203.0 by 75.8 um (15,393 um2). Both planted faults
-are caught: Rb drawn ten times too long fails latch_margin, and the coupling
+The drawn core measures 203.0 by 75.8 um (15,393 um2). The three planted
+faults are caught: Rb drawn ten times too long fails latch_margin, Cc drawn
+at half its area (the model's fault, which moves the model's coupling and
+negative resistance) fails negres_low at every corner, and the coupling
 capacitors returned to their own sides fail LVS.
+
+The model predicts a differential swing of 1,423 and 1,685 mVpp at typical
+against the transistors' 1,415 and 1,685 mVpp. Its loaded Q is 264 and 237
+and its loss resistance 799 and 719 ohm, well below the plan's 600 and
+1.5 kohm, because the pair's own output nodes load the resonator (design
+review, section 6).
 
 The same run gives, at typical, a negative resistance of 5.17 ohm in the low
 range and 8.14 ohm in the high range at 1.920 GHz, with Gside 6.40 and
@@ -116,22 +126,36 @@ below VDDI and 66 to 117 mV above VSS; the margin to VSS is smallest at
 fast_cold_high_rc in the high range (66 mV), where the pair comes closest to
 the voltage-limited mode.
 
-The whole CI run, installation included, took 39 minutes on 8 cores, of which
-the daubar configuration's benches took 38 minutes, past the aim of 30
-minutes. With eight runs at a time, a steady run of 200 ns on the extracted
-core took 201 to 333 s (median 285 s), over its budget of 120 s, and a rest
-run of 400 ns took 266 to 437 s; the failure log gives the reason.
+The whole CI run, installation included, took 31 minutes (1,862 s) on 8
+cores, past the aim of 30 minutes. With eight runs at a time, a steady run of
+200 ns on the extracted core took 197 to 250 s (median 210 s), over its
+budget of 120 s, a rest run of 400 ns 289 to 348 s, a push run 395 to 398 s,
+and a model run, which holds one steady run, 236 to 242 s against its budget
+of 200 s (times from the run folders' file dates).
 
 ## 3. Use
 
 `make` builds the core's layout and runs the steady bench at the typical
 corner in both ranges, printing the pull, the differential swing and the
-supply current. `make test` runs the unit tests of the bench measurements and
-then `signoff run` on each configuration in signoff/ (core.toml, the drawn
-core's DRC, LVS and extracted negres_low, and daubar.toml, every row on the
-extracted core). It is the project's test command, and `.ci/run` installs
-what it needs and calls it. Both commands first install numpy and pytest
-where Python lacks them. `make layout-png` redraws doc/core_layout.png.
+supply current. `make test` runs the unit tests of the bench measurements,
+the model and the datasheet generator, and then `signoff run` on each
+configuration in signoff/ (core.toml, the drawn core's DRC, LVS and extracted
+negres_low, and daubar.toml, every row on the extracted core, the model bench
+included). It is the project's test command, and `.ci/run` installs what it
+needs and calls it. Both commands first install numpy, scipy and pytest where
+Python lacks them. `make layout-png` redraws doc/core_layout.png.
+
+`make datasheet RUN="CI sign-off run of commit abc1234"` redraws the
+datasheet's plots and regenerates its figure tables (doc/datasheet_figures.rst
+and doc/datasheet_model.rst) from the sign-off run in build/signoff/daubar,
+named by RUN; it installs matplotlib where it is missing, and CI does not
+need it. The committed plots and tables come from the CI sign-off run of
+commit 4fc131a.
+
+The model runs as the model bench of the sign-off (`signoff sim
+signoff/daubar.toml model --corner typical --samples 0`), which simulates the
+IP's leaf runs (model/decks) and one steady run, then solves the model
+(model/oscillator.py).
 
 The crossings outside CI are run with `signoff sim sweeps/crossings.toml
 BENCH --corner C`, and their figures are kept in the design review.
@@ -147,13 +171,11 @@ of this repository.
 | ngspice 45 | Simulation, through signoff, with the kit's OSDI models. |
 | KLayout with the kit's PCells | layout/core.py draws the core from the SG13_dev PCells (nmos, pmos, rppd, cmim). |
 | IHP SG13G2 kit | Devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, under $PDK_ROOT/ihp-sg13g2. |
-| Python 3 with numpy and pytest | The bench measurements in benches/measure.py and their tests. scipy joins them with the model. |
+| Python 3 with numpy, scipy and pytest | The bench measurements in benches/measure.py, the model in model/ and their tests. matplotlib draws the datasheet's plots. |
 
 ## 5. Open items
 
 What is not met or not built yet stands in signoff/pending, one row each
-with its reason, and `make test` prints it after the sign-off runs. The
-Python model with its agreement row, the model's planted fault, the
-phase-noise estimate and the datasheet come next, then the varactor tuning
-bank and the reference channel. The CI run's time, 39 minutes against its aim
-of 30, is listed there too.
+with its reason, and `make test` prints it after the sign-off runs: the
+varactor tuning bank and the reference channel, which are later blocks of
+the specification, and the CI run's time, 31 minutes against its aim of 30.

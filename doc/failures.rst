@@ -346,3 +346,17 @@ Cc 249 fF, a coupling transfer of 0.393 and 3.04 ohm in the low range (493 fF,
 negres bench read 2.55 to 3.24 ohm at the five corners (signoff sim of
 commit 00d36b9 with the patch applied). The CI sign-off run of commit
 4fc131a catches it the same way.
+
+19. Braced parameter cut at its first space
+===========================================
+
+The model bench builds its steady run from the steady bench's own deck, and
+the first composer read each .param value up to its first space. The
+expression of i_start was cut to {7.5m, which ngspice read as 7.5 mA, so the
+high range started from the low range's motional current. The steady run
+still settled, and its pull differed from the steady bench's by 0.2 ppm
+(model pull error 0.930 percent in the CI sign-off run of commit 4fc131a).
+Braced values are now read whole, a unit test holds that, and the model
+bench at typical reads 0.932 percent in the high range with the steady
+bench's own start (signoff sim of the fixed tree). The low range was not
+affected.

@@ -28,12 +28,16 @@ class LeafError(Exception):
 # ---------------------------------------------------------------------------
 # decks
 # ---------------------------------------------------------------------------
+# name = value, where a braced expression may hold spaces
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
+
+
 def header_parameters(header):
     names = set()
     with open(header) as handle:
         for line in handle:
             if line.lower().startswith(".param"):
-                names.update(re.findall(r"(\w+)\s*=", line[6:]))
+                names.update(name for name, _ in PARAMETER.findall(line[6:]))
     return names
 
 
@@ -58,7 +62,7 @@ def compose(deck, header, netlist, parameters=None):
                 out.append(f".include {os.path.join(ROOT, words[1])}")
             continue
         if words[:1] == [".param"]:
-            pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line[6:])
+            pairs = PARAMETER.findall(line[6:])
             kept = [f"{name}={parameters.get(name, value)}" for name, value in pairs if name not in fixed]
             if kept:
                 out.append(".param " + " ".join(kept))

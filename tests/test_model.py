@@ -253,3 +253,21 @@ def test_port_data_gives_the_sides_back():
         for name in ("gm", "phase", "go", "cnode", "cc", "rb", "cg"):
             assert getattr(found, name) == pytest.approx(getattr(known, name), rel=1e-6), name
     assert found_pins == pytest.approx(pins, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# deck composition
+# ---------------------------------------------------------------------------
+def test_compose_keeps_braced_expressions(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.param vdd=1.2\n.param range_high=1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include cells/daubar.spice\n.param range_high=0\n"
+                    ".param i_start={7.5m + 1.5m*range_high} out_p=0.4\n.end\n")
+    text = leaf.compose(str(deck), str(header), "cells.spice", {"out_p": 0.41})
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    assert ".param i_start={7.5m + 1.5m*range_high} out_p=0.41" in lines
+    assert not any("range_high=0" in line for line in lines)
+    assert lines[1:4] == [f".include {header}", ".include cells.spice",
+                          f".include {os.path.join(ROOT, 'cells', 'daubar.spice')}"]

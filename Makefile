@@ -47,18 +47,17 @@ signoff: setup layout
 	echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	exit $$status
 
-# drawn core, rebuilt from the schematic sizes on every call
+# drawn core, rebuilt from the schematic sizes on every call. The kit's
+# PCell library writes fixed file names into the temporary folder, so two
+# layouts drawn at once (the faults' builds) collide; each run gets its own.
 layout:
-	$(KLAYOUT) -zz -r layout/core.py
+	@mkdir -p build
+	tmp=$$(mktemp -d "$$PWD/build/klayout.XXXXXX"); \
+	TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
 layout-png: layout
-	$(KLAYOUT) -zz -r layout/png.py
-
-# datasheet plots and tables from the sign-off run in build/signoff/daubar,
-# named by RUN
-datasheet: plot-setup
-	@test -n "$(strip $(RUN))" || { echo 'make datasheet: name the run, e.g. RUN="CI sign-off run of commit abc1234"' >&2; exit 1; }
-	$(PYTHON) doc/datasheet.py build/signoff/daubar --run "$(RUN)"
+	tmp=$$(mktemp -d "$$PWD/build/klayout.XXXXXX"); \
+	TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/png.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
 clean:
 	rm -rf build

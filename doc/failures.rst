@@ -360,3 +360,15 @@ Braced values are now read whole, a unit test holds that, and the model
 bench at typical reads 0.932 percent in the high range with the steady
 bench's own start (signoff sim of the fixed tree). The low range was not
 affected.
+
+20. Fault builds that collided in the kit's PCell library
+=========================================================
+
+The CI run of commit 3fb49e3 failed: the build of the Cc fault (make layout
+in its patched copy) stopped in the kit's PCell library, which writes its
+preprocessed modules under fixed names in the temporary folder, while the
+Rb fault's build ran at the same time and removed them. The CI run of commit
+4fc131a had passed with the same two builds. make layout now gives each
+KLayout run a temporary folder of its own (TMPDIR under build/), and two
+copies of the project then drew the core three times each at once without
+an error.

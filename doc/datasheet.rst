@@ -353,7 +353,7 @@ No release is cut while one of them stands.
      - The matched reference channel for differential sensing is a later
        block of the specification.
    * - CI time
-     - The CI runs of commits 4fc131a and be24567 took 31 and 29 minutes
-       on 8 cores against the aim of 30, because a steady run of the
+     - The CI runs of commits 4fc131a, be24567 and 5c470ab took 31, 29 and
+       40 minutes on 8 cores against the aim of 30, because a steady run of the
        extracted core took 197 to 250 s against its budget of 120 s with
        eight runs at a time (CI run of commit 4fc131a).

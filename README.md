@@ -127,8 +127,10 @@ fast_cold_high_rc in the high range (66 mV), where the pair comes closest to
 the voltage-limited mode.
 
 The whole CI run, installation included, took 31 minutes (1,862 s) on 8
-cores, past the aim of 30 minutes; the CI run of commit be24567, the same
-design, took 29 minutes (1,762 s) and gave the same verdicts. With eight runs at a time, a steady run of
+cores, past the aim of 30 minutes; the CI runs of commits be24567 and
+5c470ab, the same design, took 29 and 40 minutes (1,762 and 2,387 s) and gave
+the same verdicts and figures, except model_pull in the high range, 0.93
+percent after the fix of failure 19. With eight runs at a time, a steady run of
 200 ns on the extracted core took 197 to 250 s (median 210 s), over its
 budget of 120 s, a rest run of 400 ns 289 to 348 s, a push run 395 to 398 s,
 and a model run, which holds one steady run, 236 to 242 s against its budget
@@ -179,5 +181,5 @@ of this repository.
 What is not met or not built yet stands in signoff/pending, one row each
 with its reason, and `make test` prints it after the sign-off runs: the
 varactor tuning bank and the reference channel, which are later blocks of
-the specification, and the CI run's time, 29 and 31 minutes in the last two CI runs against its aim
-of 30, with the steady run over its budget.
+the specification, and the CI run's time, 29 to 40 minutes in the last three CI runs against its
+aim of 30, with the steady run over its budget.

@@ -7,7 +7,9 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .param range_high=0
+.param code=4
 
 * ---------------------------------------------------------------------------
 * one copy of the IP with its pins, counter loads and static resonator
@@ -24,7 +26,8 @@ vpd      pd_src   0        0
 rpd      pd_src   pd       1k
 vrange   rng_src  0        {range_high*supply}
 rrange   rng_src  range    1k
-xip      vdd 0 pd range res_p res_n clk_p clk_n  daubar
+xcode    tune0 tune1 tune2 vdd  tune_code  code={code}
+xip      vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
 r0       res_p    static   0.5
 c0       static   res_n    1.0p
 cl_p     clk_p    0        50f

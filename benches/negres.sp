@@ -6,7 +6,9 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .param range_high=0
+.param code=4
 
 * supply and static pins
 vdd     vdd    0  {vdd}
@@ -14,11 +16,12 @@ vpd     pd_src 0  0
 rpd     pd_src pd 1k
 vrange  rng_src 0 {range_high*vdd}
 rrange  rng_src range 1k
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 
 * ---------------------------------------------------------------------------
 * loaded resonator: C0 and R0 only, test current across them
 * ---------------------------------------------------------------------------
-xdut   vdd 0 pd range res_p res_n clk_p clk_n  daubar
+xdut   vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
 r0     res_p static 0.5
 c0     static res_n 1.0p
 itest  res_n res_p dc 0 ac 1
@@ -28,7 +31,7 @@ cl_n   clk_n 0 50f
 * ---------------------------------------------------------------------------
 * Gside copy: pins held at AC ground, g_p driven through 1 F
 * ---------------------------------------------------------------------------
-xgm    vdd 0 pd range gm_p gm_n gclk_p gclk_n  daubar
+xgm    vdd 0 pd range tune0 tune1 tune2 gm_p gm_n gclk_p gclk_n  daubar
 vhold_p hold_p 0 dc 0 ac 0
 vhold_n hold_n 0 dc 0 ac 0
 chold_p gm_p hold_p 1

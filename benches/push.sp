@@ -7,8 +7,10 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .include benches/mbvd.spice
 .param range_high=0
+.param code=4
 .param i_start={7.5m + 1.5m*range_high}
 .param supply=1.08
 
@@ -18,9 +20,10 @@ vpd     pd_src  0      0
 rpd     pd_src  pd     1k
 vrange  rng_src 0      {range_high*supply}
 rrange  rng_src range  1k
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 
 * oscillator, resonator and counter loads
-xdut    vdd 0 pd range res_p res_n clk_p clk_n  daubar
+xdut    vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
 xres    res_p res_n  mbvd  i_start={i_start}
 cl_p    clk_p 0 50f
 cl_n    clk_n 0 50f

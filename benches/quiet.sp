@@ -7,7 +7,9 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .param range_high=0
+.param code=4
 
 * supply and pins
 vdd     vdd    0  {vdd}
@@ -15,9 +17,10 @@ vpd     pd_src 0  0
 rpd     pd_src pd 1k
 vrange  rng_src 0 {range_high*vdd}
 rrange  rng_src range 1k
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 
 * oscillator, static resonator, kicks and counter loads
-xdut    vdd 0 pd range res_p res_n clk_p clk_n  daubar
+xdut    vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
 r0      res_p static 0.5
 c0      static res_n 1.0p
 ikick_p 0 xdut.xcore.xbuf_p.stage1_in  pwl(0 0 5n 0 5.02n 20u 5.05n 20u 5.07n 0)

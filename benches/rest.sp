@@ -7,8 +7,10 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .include benches/mbvd.spice
 .param range_high=0
+.param code=4
 
 * supply and pins
 vdd     vdd    0  {vdd}
@@ -16,9 +18,10 @@ vpd     pd_src 0  pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rpd     pd_src pd 1k
 vrange  rng_src 0 {range_high*vdd}
 rrange  rng_src range 1k
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 
 * oscillator, resonator, kick and counter loads
-xdut    vdd 0 pd range res_p res_n clk_p clk_n  daubar
+xdut    vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
 xres    res_p res_n  mbvd  i_start=0
 ikick   res_n res_p  pwl(0 0 20n 0 20.1n 100u 21n 100u 21.1n 0)
 cl_p    clk_p 0 50f

@@ -9,7 +9,9 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .include benches/mbvd.spice
+.param code=4
 
 * supply and pins
 vdd     vdd    0  pwl(0 0 5n {vdd})
@@ -17,15 +19,16 @@ vpd     pd_src 0  pwl(0 0 5n {vdd} 20n {vdd} 20.1n 0)
 rpd     pd_src pd 1k
 vhigh   high_src 0 pwl(0 0 5n {vdd})
 rhigh   high_src range_on 1k
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 
 * low range copy
-xlow    vdd 0 pd 0 low_p low_n low_clk_p low_clk_n  daubar
+xlow    vdd 0 pd 0 tune0 tune1 tune2 low_p low_n low_clk_p low_clk_n  daubar
 xres_l  low_p low_n  mbvd
 cl_lp   low_clk_p 0 50f
 cl_ln   low_clk_n 0 50f
 
 * high range copy
-xhigh   vdd 0 pd range_on high_p high_n high_clk_p high_clk_n  daubar
+xhigh   vdd 0 pd range_on tune0 tune1 tune2 high_p high_n high_clk_p high_clk_n  daubar
 xres_h  high_p high_n  mbvd
 cl_hp   high_clk_p 0 50f
 cl_hn   high_clk_n 0 50f

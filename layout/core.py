@@ -5,7 +5,7 @@ import os
 import pya
 
 SCHEMATICS = ["cells/core.spice", "cells/pair.spice",
-              "cells/range_bank.spice", "cells/buffer.spice"]
+              "cells/range_bank.spice", "cells/tune_bank.spice", "cells/buffer.spice"]
 GDS_OUT    = "build/gds/daubar_core.gds"
 
 # ---------------------------------------------------------------------------

@@ -8,7 +8,9 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .param range_high=0
+.param code=4
 .param out_p=0.4 out_n=0.4 fit=1.92g
 
 * supply and static pins
@@ -19,7 +21,8 @@ vrange  rng_src 0      {range_high*vdd}
 rrange  rng_src range  1k
 
 .subckt drive_copy vdd pd range res_p res_n
-xdut    vdd 0 pd range res_p res_n clk_p clk_n  daubar
+xdut    vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 cl_p    clk_p 0 50f
 cl_n    clk_n 0 50f
 .ends drive_copy

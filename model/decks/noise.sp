@@ -6,7 +6,9 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .param range_high=0
+.param code=4
 
 * supply and static pins
 vdd     vdd     0      {vdd}
@@ -14,8 +16,9 @@ vpd     pd_src  0      0
 rpd     pd_src  pd     1k
 vrange  rng_src 0      {range_high*vdd}
 rrange  rng_src range  1k
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 
-xdut    vdd 0 pd range res_p res_n clk_p clk_n  daubar
+xdut    vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
 itest   res_n res_p dc 0 ac 1
 cl_p    clk_p 0 50f
 cl_n    clk_n 0 50f

@@ -9,7 +9,9 @@
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
+.include benches/tune_code.spice
 .param range_high=0
+.param code=4
 
 * supply and static pins
 vdd     vdd     0      {vdd}
@@ -17,12 +19,13 @@ vpd     pd_src  0      0
 rpd     pd_src  pd     1k
 vrange  rng_src 0      {range_high*vdd}
 rrange  rng_src range  1k
+xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 vground ac_ground 0 dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * copy a: res_p driven, res_n held
 * ---------------------------------------------------------------------------
-xa      vdd 0 pd range a_p a_n a_clk_p a_clk_n  daubar
+xa      vdd 0 pd range tune0 tune1 tune2 a_p a_n a_clk_p a_clk_n  daubar
 va_p    a_p_src 0 dc 0 ac 1
 va_n    a_n_src 0 dc 0 ac 0
 ca_p    a_p a_p_src 1
@@ -36,7 +39,7 @@ ca_vb   xa.vddb     ac_ground 1
 * ---------------------------------------------------------------------------
 * copy b: res_n driven, res_p held
 * ---------------------------------------------------------------------------
-xb      vdd 0 pd range b_p b_n b_clk_p b_clk_n  daubar
+xb      vdd 0 pd range tune0 tune1 tune2 b_p b_n b_clk_p b_clk_n  daubar
 vb_p    b_p_src 0 dc 0 ac 0
 vb_n    b_n_src 0 dc 0 ac 1
 cb_p    b_p b_p_src 1
@@ -50,7 +53,7 @@ cb_vb   xb.vddb     ac_ground 1
 * ---------------------------------------------------------------------------
 * copy c: g_p driven, both pins held
 * ---------------------------------------------------------------------------
-xc      vdd 0 pd range c_p c_n c_clk_p c_clk_n  daubar
+xc      vdd 0 pd range tune0 tune1 tune2 c_p c_n c_clk_p c_clk_n  daubar
 vc_p    c_p_src 0 dc 0 ac 0
 vc_n    c_n_src 0 dc 0 ac 0
 cc_p    c_p c_p_src 1
@@ -66,7 +69,7 @@ cc_vb   xc.vddb     ac_ground 1
 * ---------------------------------------------------------------------------
 * copy d: g_n driven, both pins held
 * ---------------------------------------------------------------------------
-xd      vdd 0 pd range d_p d_n d_clk_p d_clk_n  daubar
+xd      vdd 0 pd range tune0 tune1 tune2 d_p d_n d_clk_p d_clk_n  daubar
 vd_p    d_p_src 0 dc 0 ac 0
 vd_n    d_n_src 0 dc 0 ac 0
 cd_p    d_p d_p_src 1

@@ -224,6 +224,42 @@ def negres(folder):
     }
 
 
+CODES = 8
+
+
+def tune_figures(freq, zloads):
+    """Range, steps and code-7 negative resistance from one load per code, code 0 first."""
+    if len(zloads) != CODES:
+        raise MeasureError(f"{len(zloads)} codes, expected {CODES}")
+    pulls = []
+    rneg = []
+    for zload in zloads:
+        fosc, resistance, k, share = oscillation_point(freq, zload)
+        pulls.append(pull_ppm(fosc))
+        rneg.append(resistance)
+    steps = -np.diff(pulls)
+    span = pulls[0] - pulls[-1]
+    if span <= 0.0:
+        raise MeasureError(f"code 7 pulls {-span:.1f} ppm above code 0, not below")
+    mean = span / (CODES - 1)
+    return {
+        "range_ppm": span,
+        "step_ppm": mean,
+        "step_min_ratio": steps.min() / mean,
+        "step_max_ratio": steps.max() / mean,
+        "pull_code0_ppm": pulls[0],
+        "pull_code7_ppm": pulls[-1],
+        "rneg_code7_ohm": rneg[-1],
+    }
+
+
+def tune(folder):
+    names = [f"z{code}_{part}" for code in range(CODES) for part in ("re", "im")]
+    table = read_table(os.path.join(folder, "tune.dat"), names)
+    zloads = [table[f"z{code}_re"] + 1j * table[f"z{code}_im"] for code in range(CODES)]
+    return tune_figures(table["scale"], zloads)
+
+
 SETTLE_TOLERANCE = 0.01
 
 
@@ -406,6 +442,7 @@ def loops(folder):
 
 BENCHES = {
     "negres": negres,
+    "tune": tune,
     "loops": loops,
     "steady": steady,
     "pd": powerdown,

@@ -496,3 +496,64 @@ def test_loops_without_the_regulator_fail(tmp_path, monkeypatch, capsys):
     del loops["vddi_1v08"]
     code, printed = run_loops(tmp_path, monkeypatch, capsys, loops)
     assert code == 1 and printed == {}
+
+
+# ---------------------------------------------------------------------------
+# tuning bank
+# ---------------------------------------------------------------------------
+def bank_loads(freq, unit, weights=(1, 2, 4), base=1.23e-12, conductance=-1.0e-3):
+    """Pin load of each code: C0 and the circuit, plus one unit per weight of a high bit."""
+    omega = 2 * math.pi * freq
+    loads = []
+    for code in range(8):
+        units = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        loads.append(1.0 / (conductance + 1j * omega * (base + units * unit)))
+    return loads
+
+
+def expected_pull(capacitance):
+    return (math.sqrt(1 + measure.CM / capacitance) - 1) * 1e6
+
+
+def test_tune_range_and_steps_of_an_even_bank():
+    freq = np.linspace(1.85e9, 1.96e9, 2201)
+    figures = measure.tune_figures(freq, bank_loads(freq, 5.3e-15, conductance=-1e-7))
+    span = expected_pull(1.23e-12) - expected_pull(1.23e-12 + 7 * 5.3e-15)
+    assert figures["range_ppm"] == pytest.approx(span, rel=2e-3)
+    assert figures["step_ppm"] == pytest.approx(span / 7, rel=2e-3)
+    assert 0.95 < figures["step_min_ratio"] <= 1.0 <= figures["step_max_ratio"] < 1.05
+    double = measure.tune_figures(freq, bank_loads(freq, 10.6e-15, conductance=-1e-7))
+    assert double["range_ppm"] > 1.9 * figures["range_ppm"]
+
+
+def test_tune_steps_of_a_bank_with_a_wrong_weight():
+    freq = np.linspace(1.85e9, 1.96e9, 2201)
+    figures = measure.tune_figures(freq, bank_loads(freq, 5.3e-15, weights=(1, 2, 2), conductance=-1e-7))
+    assert figures["step_min_ratio"] == pytest.approx(-1.4, rel=0.03)
+    assert figures["step_max_ratio"] == pytest.approx(1.4, rel=0.03)
+
+
+def test_tune_code_7_resistance_is_the_last_load():
+    freq = np.linspace(1.85e9, 1.96e9, 2201)
+    loads = bank_loads(freq, 5.3e-15)
+    loads[-1] = bank_loads(freq, 5.3e-15, conductance=-0.5e-3)[-1]
+    figures = measure.tune_figures(freq, loads)
+    omega = 2 * math.pi * 1e9 * 1.92
+    assert figures["rneg_code7_ohm"] == pytest.approx(0.5e-3 / (0.5e-3 ** 2 + (omega * 1.267e-12) ** 2), rel=0.05)
+    assert figures["rneg_code7_ohm"] < measure.oscillation_point(freq, loads[0])[1]
+
+
+def test_tune_codes_in_reverse_order_fail():
+    freq = np.linspace(1.85e9, 1.96e9, 2201)
+    with pytest.raises(measure.MeasureError):
+        measure.tune_figures(freq, bank_loads(freq, 5.3e-15)[::-1])
+
+
+def test_tune_needs_every_code(tmp_path, monkeypatch):
+    freq = np.linspace(1.85e9, 1.96e9, 201)
+    loads = bank_loads(freq, 5.3e-15)
+    names = [f"z{code}_{part}" for code in range(7) for part in ("re", "im")]
+    columns = [freq] + [part for load in loads[:7] for part in (load.real, load.imag)]
+    write_table(str(tmp_path / "tune.dat"), names, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "tune"]) == 1

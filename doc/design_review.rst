@@ -24,9 +24,12 @@ the case.
        high range and 3.9 ohm at slow_cold in the low range could not both
        hold; the spread of Gside was 5.
      - breaks negres_low
-     - The range bank parallels a second leg with each Rb in the high range,
-       so the latch condition covers only the corner spread.
-     - rows negres_low and latch_margin; negres prints gside_ms and lead_deg
+     - The range bank paralleled a second leg with each Rb in the high
+       range, so the latch condition covered only the corner spread. R18
+       later dropped those legs. One Rb now serves both ranges, and the
+       regulator holds Gside over the corners instead.
+     - rows negres_low, negres_high and latch_margin; negres prints
+       gside_ms and lead_deg
    * - R2
      - The negative-resistance budget used a load capacitance that places
        the oscillation beyond fp.
@@ -329,3 +332,86 @@ the next revision.
        signal 22,570 / 22,441 ppm
      - Row model_pull holds (0.91 and 0.93 percent against 2). The swing
        agrees within 10 mVpp (1,423 / 1,685 against 1,415 / 1,685 mVpp).
+
+7. Findings on the tuning bank and the reference channel
+========================================================
+
+The plan for the tuning bank and the reference channel was reviewed in the
+same way before either was designed. R25 belongs to the tuning bank, which
+is built. R22, R23, R24 and R26 belong to the reference channel, which is
+not built yet, so the runs that will cover them are named but do not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - A coupling bench that takes the lock range as a sideband of a
+       100 ns window cannot resolve it: with the channels 9.6 MHz apart
+       the bins are 10 MHz wide and the carrier's leakage sits 28 dB down
+       at best, against a sideband near -80 dBc for 1 ppm. A floor taken
+       from one channel alone misses the error of the shared time step.
+     - lock range unmeasurable
+     - Each channel's pull is fitted as phase modulation at the beat to the
+       residuals of its zero-crossing times over two beat periods. The
+       floor is the same two-channel deck with separate supplies and
+       grounds.
+     - not built yet (the coupling bench and its floor run)
+   * - R23
+     - An injection budget of -66 dB counted one channel, but the channels
+       pull each other and lock below K_S + K_R, 2.1 ppm at -66 dB each
+       way and 2.3 ppm with a loaded sensing resonator.
+     - breaks the lock-range budget
+     - The row is K_S + K_R with the sensing Rm doubled, at most 9 ppm, a
+       tenth of the one-step offset between the channels. The aim stays
+       1 ppm.
+     - not built yet (the lock-range row at typical and at the worst
+       supply-transfer corner)
+   * - R24
+     - A channel draws 0.138 mA at 2 f0. A 2 f0 ripple between the other
+       channel's VDDI and VSS is mixed down to f0 by its pair, about
+       0.18 mV for each ppm. Through shared 1.5 nH bond wires the rails
+       carry up to 10 mV, and at the slow corners the pass device is fully
+       on, so VDDI follows them. The bank at code 7 may add 0.1 to 0.24 mA
+       at 2 f0.
+     - risk of locking at the slow corners
+     - An .ac row of the supply transfer at f0 and 2 f0 at every corner,
+       with the ripple budgeted at 1.6 mV, the coupling run repeated at
+       the worst corner, and the bank's 2 f0 current reported.
+     - the bank's 2 f0 current: tune_steady bench at codes 0 and 7
+       (built); the supply-transfer row and the coupling run: not built
+       yet
+   * - R25
+     - With at most 45 fF at code 7 a unit switches 0.74 of its on
+       capacitance, the on-state step spreads 20 percent between the
+       extreme corners, and an on unit gives only 0.77 to 0.86 of its
+       small-signal capacitance while the pins swing. A 60 ppm step would
+       leave about 300 ppm of large-signal range at the weakest corner.
+     - breaks the tuning range
+     - About 90 ppm a step and up to 52 fF at code 7. The .ac range must
+       reach 540 ppm at every corner, and steady runs at codes 0 and 7
+       give the large-signal range at typical. Each bit drives its
+       control node through one inverter, so a high bit is the heavy load.
+     - rows tune_range, tune_step_min, tune_step_max and negres_code7
+       (every corner); rows tune_range_steady, tune_pull_code0 and
+       tune_pull_code7 (typical); planted fault of the bank
+   * - R26
+     - A two-channel .ac mismatch run judges the small-signal pull, whose
+       reactive part follows each channel's own Gside, about 11 ppm for
+       each percent. With independent references it would read about
+       32 ppm where the oscillating difference is 8.3 ppm.
+     - a row that fails a sound circuit
+     - The differential pull sigma is sqrt(2) times the single channel's,
+       because the channels share no device. The systematic offset comes
+       from one nominal run of the extracted dual cell.
+     - row pull_sigma (built); the dual cell's offset row: not built yet
+
+Two smaller points were also taken. Two inverters in series would have put
+a high bit's control node at VDDI and made code 7 the lightest load, which
+the fix of R25 settles. The specification's supply-current rows bind one
+channel, and the current of two channels is reported beside them.

@@ -627,6 +627,23 @@ def negres_curves(run, corners):
     return curves
 
 
+def tune_pulls(run, corners):
+    pulls = {}
+    for corner in corners:
+        for level in RANGE_NAMES:
+            folder = run_folder(run, "tune", corner["name"], (("range_high", level),))
+            names = [f"z{code}_{part}" for code in range(measure.CODES) for part in ("re", "im")]
+            try:
+                table = measure.read_table(os.path.join(folder, "tune.dat"), names)
+                pulls[corner["name"], level] = [
+                    measure.pull_ppm(measure.oscillation_point(
+                        table["scale"], table[f"z{code}_re"] + 1j * table[f"z{code}_im"])[0])
+                    for code in range(measure.CODES)]
+            except measure.MeasureError as error:
+                raise DatasheetError(f"{folder}: {error}") from None
+    return pulls
+
+
 # ---------------------------------------------------------------------------
 # plots
 # ---------------------------------------------------------------------------
@@ -727,6 +744,22 @@ def plot_negres(plt, corners, curves, limits):
     return save(plt, figure, "negres_frequency.png")
 
 
+def plot_tune(plt, corners, pulls):
+    figure, panels = plt.subplots(1, 2, figsize=(7.2, 3.6), sharey=True)
+    codes = range(measure.CODES)
+    for axes, level in zip(panels, RANGE_NAMES):
+        for index, corner in enumerate(corners):
+            axes.plot(codes, pulls[corner["name"], level], "o-", color=f"C{index}", markersize=3,
+                      label=corner["name"])
+        axes.set_title(f"{RANGE_NAMES[level]} range", fontsize=9)
+        axes.set_xlabel("tune code")
+        axes.set_xticks(list(codes))
+    panels[0].set_ylabel("small-signal pull (ppm)")
+    panels[0].ticklabel_format(axis="y", useOffset=False)
+    panels[1].legend(fontsize=7, loc="upper right")
+    return save(plt, figure, "tune_codes.png")
+
+
 # ---------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------
@@ -755,6 +788,7 @@ def main(argv=None):
         samples = sample_pulls(args.run_folder, by_name["pull_sigma"])
         supply = supply_pulls(args.run_folder, corners)
         negres = negres_curves(args.run_folder, corners)
+        tune = tune_pulls(args.run_folder, corners)
         model = model_rst(args.run.strip(), model_records(args.run_folder))
         limits = {row.at["range_high"][0]: row.minimum for row in rows
                   if row.figure == "negres.rneg_ohm" and len(row.at.get("range_high", [])) == 1}
@@ -766,6 +800,7 @@ def main(argv=None):
             plot_pull_histogram(plt, samples),
             plot_pull_supply(plt, supply),
             plot_negres(plt, corners, negres, limits),
+            plot_tune(plt, corners, tune),
         ]
         for name, content in ((FIGURES_RST, text), (MODEL_RST, model)):
             path = os.path.join(DOC, name)

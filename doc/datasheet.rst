@@ -23,11 +23,13 @@ from a constant-gm reference. The pair's current, and with it its
 transconductance and swing, therefore holds over corners and supply. The
 range pin raises the reference current in the high range. Each resonator pin
 drives one buffer of two AC-coupled resistive-feedback inverters, which
-delivers a rail-to-rail clock into a 50 fF counter load.
+delivers a rail-to-rail clock into a 50 fF counter load. A tuning bank of
+MOS varactors across the resonator pins lowers the frequency in binary steps
+of about 90 ppm as its three-bit code rises.
 
-The blocks are connected as shown below. The pair, the range bank and both
-buffers form the drawn core cell, while the bias block and the header are
-schematics.
+The blocks are connected as shown below. The pair, the range bank, the
+tuning bank and both buffers form the drawn core cell, while the bias block
+and the header are schematics.
 
 ::
 
@@ -43,8 +45,13 @@ schematics.
     +------------------------+      +--+------------+---+        |
                                        | RES_P      | RES_N -----+--- resonator (bench MBVD)
         drawn core: pair, range        |            |       +----v-----+
-        bank and both buffers          +------------+-------| buffer N |--> CLK_N (50 fF)
-                                                            +----------+
+        bank, tuning bank and          +------------+-------| buffer N |--> CLK_N (50 fF)
+        both buffers                   |            |       +----------+
+                                    +--+------------+--+
+                   TUNE0..TUNE2 --->| tuning bank: MOS |
+                                    | varactors, bit   |
+                                    | inverters on VDDI|
+                                    +------------------+
 
 2. Pins
 =======
@@ -68,6 +75,10 @@ The pins of the top-level cell daubar are listed in the table below.
      - input
      - High range when high, low range (about half the core current) when
        low. Static.
+   * - tune0, tune1, tune2
+     - input
+     - Tuning code, tune0 the least significant bit. A high bit adds
+       capacitance across the resonator and lowers the frequency. Static.
    * - res_p, res_n
      - analog
      - Resonator terminals. The resonator is placed outside the IP.
@@ -223,7 +234,37 @@ by the bench's own measurement and is given for information.
    oscillation point, where the reactance of the motional branch and the
    load together is zero. From the negres bench of the |run| (|source|).
 
-5. Start-up and power-down
+5. Tuning bank
+==============
+
+The tuning bank holds seven varactor units in three binary-weighted groups,
+one unit for tune0, two for tune1 and four for tune2. A unit is an
+inversion-mode NMOS on each resonator pin, with its gate on the pin, its
+source and drain on the group's control node and its bulk at VSS. Both
+devices of a unit share the control node, where the differential signal
+cancels. Each bit drives its control node through one inverter on VDDI, so
+a high bit pulls the node to VSS and turns the channels on, and code 7 is
+the heaviest load and the lowest frequency. With a bit low the node sits at
+VDDI and only the overlap and depletion capacitance remain. VDDI, not vdd,
+supplies the inverters, so the bank's bias does not follow the supply.
+
+An untrimmed part runs at code 4, mid-scale, and every characteristic of
+section 4 is taken there. The rows tune_range, tune_step_min, tune_step_max
+and negres_code7 come from the tune bench, which runs the negres method at
+all eight codes in one .ac run at every corner. A varactor that is on
+leaves inversion for part of each cycle while the pins swing, so its
+capacitance at the fundamental is smaller than the small-signal value. The
+rows tune_range_steady, tune_pull_code0 and tune_pull_code7 therefore come
+from steady runs at codes 0 and 7 at typical, which also give the supply
+current at 2 f0 at both codes.
+
+.. figure:: tune_codes.png
+   :alt: Small-signal pull against tune code at the five corners
+
+   Small-signal pull against tune code at the five corners in both ranges,
+   from the tune bench of the |run| (|source|).
+
+6. Start-up and power-down
 ==========================
 
 When PD is released, the constant-gm reference starts through its own
@@ -250,7 +291,7 @@ The series switch is kept because a wide pass device with its gate at vdd
 still leaks at fast silicon and 105 degC. The row idd_powerdown is taken
 with PD held high from power-up.
 
-6. Model
+7. Model
 ========
 
 The Python model (model/, numpy and scipy) gives the pull, the swing and a
@@ -297,7 +338,7 @@ commit 00d36b9 with the patch applied), and the negres bench, a short bench,
 catches it at every corner with negres_low (2.55 to 3.24 ohm in the CI
 sign-off run of commit 4fc131a).
 
-7. Layout
+8. Layout
 =========
 
 The core cell contains the pair, the range bank and both buffers, drawn from
@@ -335,7 +376,7 @@ bounding box of the cell that the same run drew.
    The drawn core cell, with the pair in the centre and one buffer on each
    side, drawn by ``make layout-png`` from the layout of commit 4fc131a.
 
-8. Open items
+9. Open items
 =============
 
 The items below stand on the sign-off's pending list, each with its reason.

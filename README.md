@@ -12,9 +12,13 @@ The pair runs from its own supply VDDI, which a regulator in the header sets
 so that a replica of one pair inverter draws a current from a constant-gm
 reference. The pair's current, and with it its transconductance and swing,
 therefore holds over corners and supply. The range pin switches a leg of the
-reference resistor, which raises the set current in the high range. The pair,
-the range bank and both buffers are drawn as one core cell, and every row runs
-on its extracted netlist. The bias block and the header stay schematic. A
+reference resistor, which raises the set current in the high range. A
+tuning bank of binary-weighted MOS varactors across the resonator pins moves
+the pull by a three-bit code, about 90 ppm a step, so that a reference
+channel can be set apart from the sensing channel and a part's pull can be
+trimmed. Every bench holds the code at 4, mid-scale. The pair, the range
+bank, the tuning bank and both buffers are drawn as one core cell, and every
+row runs on its extracted netlist. The bias block and the header stay schematic. A
 Python model (model/) predicts the pull, the swing and a phase-noise estimate
 from block-level figures of the same netlists, and the datasheet is in
 doc/datasheet.rst.
@@ -34,8 +38,13 @@ doc/datasheet.rst.
   +------------------------+      +--+------------+---+        |
                                      | RES_P      | RES_N -----+--- resonator (bench MBVD)
       drawn core: pair, range        |            |       +----v-----+
-      bank and both buffers          +------------+-------| buffer N |--> CLK_N (50 fF)
-                                                          +----------+
+      bank, tuning bank and          +------------+-------| buffer N |--> CLK_N (50 fF)
+      both buffers                   |            |       +----------+
+                                  +--+------------+--+
+                 TUNE0..TUNE2 --->| tuning bank: MOS |
+                                  | varactors, bit   |
+                                  | inverters on VDDI|
+                                  +------------------+
 ```
 
 The blocks are one SPICE subcircuit each, listed in the table below.
@@ -44,11 +53,12 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 |---|---|---|---|---|
 | pair | cells/pair.spice | daubar_pair | res_p res_n g_p g_n vm vddi vss | in the core |
 | range bank | cells/range_bank.spice | daubar_range_bank | ref_leg range vddi vss | in the core |
+| tuning bank | cells/tune_bank.spice | daubar_tune_bank | res_p res_n tune0 tune1 tune2 vddi vss | in the core |
 | buffer | cells/buffer.spice | daubar_buffer | in out pd vddb vss | twice in the core, in mirror |
-| core | cells/core.spice | daubar_core | res_p res_n clk_p clk_n range ref_leg pd vddi vddb vss | yes, layout/core.py |
+| core | cells/core.spice | daubar_core | res_p res_n clk_p clk_n range tune0 tune1 tune2 ref_leg pd vddi vddb vss | yes, layout/core.py |
 | bias | cells/bias.spice | daubar_bias | vdd pd ref_leg bias_p vss | no |
 | header | cells/header.spice | daubar_header | vdd pd bias_p vddi vddb vss | no |
-| top level | cells/daubar.spice | daubar | vdd vss pd range res_p res_n clk_p clk_n | no |
+| top level | cells/daubar.spice | daubar | vdd vss pd range tune0 tune1 tune2 res_p res_n clk_p clk_n | no |
 
 The pins of the top level are given in the next table.
 
@@ -57,6 +67,7 @@ The pins of the top level are given in the next table.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | pd | input | power-down, active high |
 | range | input | high range when high, low range (about half the core current) when low |
+| tune0, tune1, tune2 | input | tuning code, tune0 the least significant bit; a high bit adds load and lowers the frequency, so code 7 pulls least; static, default 4 in every bench |
 | res_p, res_n | analog | resonator terminals |
 | clk_p, clk_n | output | buffered clocks, each into 50 fF |
 

@@ -50,8 +50,8 @@ xmp_off   gate    pd_b    vdd   vdd   sg13_lv_pmos  w=1u  l=0.13u  ng=1  $ pass 
 * buffer supply
 * ---------------------------------------------------------------------------
 * The buffers draw 0.60 mA at typical in either range, about as much as
-* the core in the low range, so the buffer switch is sized like a core
-* switch and stacked like the core header for the same leakage.
+* the core in the low range. Two switches are stacked, as in the core
+* header, for the same leakage.
 xmhb_1  mid_b  pd_sw  vdd    vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15
 xmhb_2  vddb   pd_sw  mid_b  vdd  sg13_lv_pmos  w=60u  l=0.13u  ng=15
 xcdb    vddb   vss  cap_cmim  w=50u  l=50u  $ 3.8 pF: lowers the supply impedance the clock drivers see

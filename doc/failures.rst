@@ -372,3 +372,17 @@ Rb fault's build ran at the same time and removed them. The CI run of commit
 KLayout run a temporary folder of its own (TMPDIR under build/), and two
 copies of the project then drew the core three times each at once without
 an error.
+
+21. Tuning step of the first varactor unit
+==========================================
+
+The first unit was sized from a small-signal trial of one NMOS pair with its
+gate on the pins at 0.47 V: 2.5 um by 0.5 um (two fingers) switched 4.95 fF
+differential, 6.86 fF on and 1.91 fF off. In the tune bench on the schematic
+at typical (signoff sim, commit d72cbb0) it gave 80.5 ppm a step and a range
+of 563 ppm, too close to 540 ppm for the corners where the step shrinks.
+Scaling the same unit up would have passed 52 fF at code 7, because a short
+channel leaves a large overlap capacitance when off. A 1 um channel keeps
+that overlap small beside the on-state capacitance (6.7 fF on and 1.4 fF off
+at 1.2 um wide), which gives 90.1 ppm a step at typical and a range of 620
+to 676 ppm at the five corners on the schematic, with 47 fF at code 7.

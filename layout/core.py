@@ -934,7 +934,13 @@ def build_tune_bank(draw, sizes, top, feeds, vddi, vss_y):
     bar = mos.gate.top - mos.active.top
     track = {"res_p": active_h + bar + 0.45, "res_n": -bar - 0.45}
     ring = (track["res_n"] - TRACK_WIDTH / 2 - BANK_CLEAR - 0.5, track["res_p"] + TRACK_WIDTH / 2 + BANK_CLEAR)
-    base = snap(top - ring[1] - 0.5)
+
+    # The inverter columns stand on the ring's lower strip, and their vddi
+    # tie must stay under the vddb line too when they outgrow the row.
+    pairs = [(size("xmn_" + bit), size("xmp_" + bit), bit) for bit in BANK_BITS]
+    columns = (0.5 + max(finger_width(n) for n, p, bit in pairs) + 1.4
+               + max(finger_width(p) for n, p, bit in pairs) + 0.5 + 0.5)
+    base = snap(top - max(ring[1] + 0.5, ring[0] + 0.5 + columns))
     track = {net: snap(base + y) for net, y in track.items()}
     ring = tuple(snap(base + y) for y in ring)
     middle = snap(base + mos.middle - mos.active.bottom)
@@ -974,7 +980,6 @@ def build_tune_bank(draw, sizes, top, feeds, vddi, vss_y):
     # ---------------------------------------------------------------------------
     # Every control track spans the whole row, the longest one over the
     # straps, so that each pin sees the same lines half a turn round.
-    pairs = [(size("xmn_" + bit), size("xmp_" + bit), bit) for bit in BANK_BITS]
     rail = ring[0] + 0.5
     rows = Columns(draw, pairs, snap(max(right, feeds["res_n"].x) + 2.0), rail, {})
     outputs = {}

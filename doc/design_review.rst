@@ -286,6 +286,37 @@ Every block works at every crossing and every row that these benches carry
 holds there, so no crossing was added as a corner. The range ratio, which is
 a row at typical only, reads 0.53 to 0.56 at the crossings.
 
+The tuning bank's shortest bench, the tune bench, was run at the same four
+crossings on the extracted core of commit 5627f6d. The table gives the
+worse of the two ranges in each column, which is the low range throughout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Crossing
+     - range (ppm)
+     - smallest and largest step (of the mean)
+     - negres at code 7, low range (ohm)
+   * - fast_hot_lowv_low_rc
+     - 625
+     - 0.976 / 1.026
+     - 4.35
+   * - fast_hot_lowv_high_rc
+     - 588
+     - 0.976 / 1.025
+     - 4.02
+   * - slow_cold_highv_low_rc
+     - 610
+     - 0.976 / 1.025
+     - 5.34
+   * - slow_cold_highv_high_rc
+     - 576
+     - 0.977 / 1.024
+     - 4.92
+
+The bank holds every tune row at every crossing.
+
 6. Findings from the model
 ==========================
 

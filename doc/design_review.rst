@@ -288,7 +288,8 @@ a row at typical only, reads 0.53 to 0.56 at the crossings.
 
 The tuning bank's shortest bench, the tune bench, was run at the same four
 crossings on the extracted core of commit 5627f6d. The table gives the
-worse of the two ranges in each column, which is the low range throughout.
+worse of the two ranges in each column. The range and the negative
+resistance are worst in the low range, the steps in the high range.
 
 .. list-table::
    :header-rows: 1
@@ -300,19 +301,19 @@ worse of the two ranges in each column, which is the low range throughout.
      - negres at code 7, low range (ohm)
    * - fast_hot_lowv_low_rc
      - 625
-     - 0.976 / 1.026
+     - 0.9750 / 1.0255
      - 4.35
    * - fast_hot_lowv_high_rc
      - 588
-     - 0.976 / 1.025
+     - 0.9759 / 1.0245
      - 4.02
    * - slow_cold_highv_low_rc
      - 610
-     - 0.976 / 1.025
+     - 0.9761 / 1.0245
      - 5.34
    * - slow_cold_highv_high_rc
      - 576
-     - 0.977 / 1.024
+     - 0.9770 / 1.0235
      - 4.92
 
 The bank holds every tune row at every crossing.

@@ -171,6 +171,11 @@ signoff/daubar.toml model --corner typical --samples 0`), which simulates the
 IP's leaf runs (model/decks) and one steady run, then solves the model
 (model/oscillator.py).
 
+Every bench drives the tune pins from its parameter `code` (default 4)
+through 1 kohm, so a bench can be run at another code with `--at code=N`.
+The tune bench runs all eight codes in one .ac run, and the tune_steady
+bench runs steady runs at codes 0 and 7.
+
 The crossings outside CI are run with `signoff sim sweeps/crossings.toml
 BENCH --corner C`, and their figures are kept in the design review.
 

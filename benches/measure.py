@@ -72,12 +72,29 @@ def crossings(time, value, level=0.0, edge="rise"):
     return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
 
 
-def frequency(time, value, level=0.0):
-    """Mean frequency over whole periods between the first and last rising crossing."""
+def whole_periods(time, value, level=0.0):
+    """First and last rising crossing, and the number of whole periods between them."""
     rising = crossings(time, value, level, "rise")
     if len(rising) < 3:
         raise MeasureError("fewer than three rising crossings")
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+    return rising[0], rising[-1], len(rising) - 1
+
+
+def frequency(time, value, level=0.0):
+    """Mean frequency over whole periods between the first and last rising crossing."""
+    start, stop, periods = whole_periods(time, value, level)
+    return periods / (stop - start)
+
+
+def fourier_amplitude(time, value, freq, start, stop):
+    """Amplitude of the component of value at freq, over start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("Fourier span outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    phasor = np.trapezoid(values * np.exp(-2j * math.pi * freq * points), points)
+    return 2.0 * abs(phasor) / (stop - start)
 
 
 def pull_ppm(freq):
@@ -225,6 +242,9 @@ def negres(folder):
 
 
 SETTLE_TOLERANCE = 0.01
+SETTLE_WINDOW    = 50e-9
+RECORD           = 100e-9
+MAX_STEP         = 2e-12
 
 
 def rail_margins(resp, resn, vddi):
@@ -234,16 +254,34 @@ def rail_margins(resp, resn, vddi):
     return below_vddi, above_vss
 
 
+def last_record(table, stop):
+    """The last 100 ns of a steady run ending at stop, which the table must hold whole."""
+    if table["scale"][0] > stop - RECORD + MAX_STEP:
+        raise MeasureError(f"record starts {1e9 * (stop - table['scale'][0]):.1f} ns before its end, not 100 ns")
+    return window(table, stop - RECORD, stop)
+
+
+def swing_settled(table, stop):
+    """Swings of the last two 50 ns windows, and whether they agree within the tolerance."""
+    late = np.ptp(window(table, stop - SETTLE_WINDOW, stop)["vd"])
+    early = np.ptp(window(table, stop - 2 * SETTLE_WINDOW, stop - SETTLE_WINDOW)["vd"])
+    return early, late, abs(late - early) <= SETTLE_TOLERANCE * late
+
+
+def idd_2f0(last):
+    """Supply current's component at twice the oscillation, over whole periods of vd."""
+    start, stop, periods = whole_periods(last["scale"], last["vd"])
+    freq = periods / (stop - start)
+    return fourier_amplitude(last["scale"], last["idd"], 2.0 * freq, start, stop)
+
+
 def steady_figures(table, stop):
     """Figures of a steady run whose last 100 ns end at stop."""
-    late = window(table, stop - 50e-9, stop)
-    early = window(table, stop - 100e-9, stop - 50e-9)
-    last = window(table, stop - 100e-9, stop)
-    swing_late = np.ptp(late["vd"])
-    swing_early = np.ptp(early["vd"])
+    last = last_record(table, stop)
+    swing_early, swing_late, settled = swing_settled(table, stop)
     figures = {}
     figures["pull_ppm"] = pull_ppm(frequency(last["scale"], last["vd"]))
-    if abs(swing_late - swing_early) <= SETTLE_TOLERANCE * swing_late:
+    if settled:
         figures["swing_mvpp"] = 1e3 * np.ptp(last["vd"])
     else:
         print(f"swing not settled: {1e3 * swing_early:.1f} then {1e3 * swing_late:.1f} mVpp", file=sys.stderr)
@@ -252,10 +290,12 @@ def steady_figures(table, stop):
     figures["duty_pct"] = max(duties, key=lambda duty: abs(duty - 50.0))
     figures["clk_swing_pct"] = min(100.0 * np.ptp(last[name]) / supply for name in ("clkp", "clkn"))
     figures["idd_ma"] = 1e3 * time_average(last["scale"], last["idd"])
+    figures["idd_2f0_ma"] = 1e3 * idd_2f0(last)
     below_vddi, above_vss = rail_margins(last["resp"], last["resn"], last["vddi"])
     figures["peak_below_vddi_mv"] = 1e3 * below_vddi
     figures["peak_above_vss_mv"] = 1e3 * above_vss
     figures["vddi_v"] = time_average(last["scale"], last["vddi"])
+    figures["run_ns"] = 1e9 * stop
     return figures
 
 
@@ -265,20 +305,57 @@ def steady(folder):
     return steady_figures(table, table["scale"][-1])
 
 
+def settled_record(path, names):
+    """Last 100 ns of one steady run's table, or None where its swing has not settled."""
+    table = read_table(path, names)
+    stop = table["scale"][-1]
+    last = last_record(table, stop)
+    swing_early, swing_late, settled = swing_settled(table, stop)
+    if not settled:
+        print(f"{os.path.basename(path)}: swing not settled: {1e3 * swing_early:.1f} then "
+              f"{1e3 * swing_late:.1f} mVpp", file=sys.stderr)
+        return None
+    return last
+
+
 def push(folder):
-    pulls = []
-    vddi = []
+    pulls = {}
+    vddi = {}
     for level in ("low", "high"):
-        table = read_table(os.path.join(folder, f"push_{level}.dat"), ["vd", "vddi"])
-        last = window(table, table["scale"][-1] - 100e-9, table["scale"][-1])
-        pulls.append(pull_ppm(frequency(last["scale"], last["vd"])))
-        vddi.append(time_average(last["scale"], last["vddi"]))
-    return {
-        "push_ppm": abs(pulls[1] - pulls[0]) * 1e6 / (1e6 + pulls[0]),
-        "pull_low_ppm": pulls[0],
-        "pull_high_ppm": pulls[1],
-        "vddi_change_mv": 1e3 * (vddi[1] - vddi[0]),
-    }
+        last = settled_record(os.path.join(folder, f"push_{level}.dat"), ["vd", "vddi"])
+        if last is not None:
+            pulls[level] = pull_ppm(frequency(last["scale"], last["vd"]))
+            vddi[level] = time_average(last["scale"], last["vddi"])
+    figures = {}
+    if len(pulls) == 2:
+        figures["push_ppm"] = abs(pulls["high"] - pulls["low"]) * 1e6 / (1e6 + pulls["low"])
+    for level, pull in pulls.items():
+        figures[f"pull_{level}_ppm"] = pull
+    if len(vddi) == 2:
+        figures["vddi_change_mv"] = 1e3 * (vddi["high"] - vddi["low"])
+    return figures
+
+
+TUNE_CODES = (0, 7)
+
+
+def tune_steady(folder):
+    """Large-signal tuning range between the lightest and the heaviest code."""
+    pulls = {}
+    ripple = {}
+    for code in TUNE_CODES:
+        last = settled_record(os.path.join(folder, f"tune_code{code}.dat"), ["vd", "idd"])
+        if last is not None:
+            pulls[code] = pull_ppm(frequency(last["scale"], last["vd"]))
+            ripple[code] = idd_2f0(last)
+    figures = {}
+    if len(pulls) == len(TUNE_CODES):
+        figures["range_ppm"] = pulls[TUNE_CODES[0]] - pulls[TUNE_CODES[-1]]
+    for code in pulls:
+        figures[f"pull_code{code}_ppm"] = pulls[code]
+    for code in ripple:
+        figures[f"idd_2f0_code{code}_ma"] = 1e3 * ripple[code]
+    return figures
 
 
 KICK_END = 21.1e-9
@@ -411,6 +488,7 @@ BENCHES = {
     "pd": powerdown,
     "quiet": quiet,
     "push": push,
+    "tune_steady": tune_steady,
     "rest": rest,
     "start": start,
 }

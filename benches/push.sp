@@ -2,8 +2,9 @@
 * ---------------------------------------------------------------------------
 * Two steady runs, one at each end of the supply range, each from the IP's
 * own operating point at that supply with the motional branch charged as
-* in the steady bench. The pull and VDDI of each are taken over its last
-* 100 ns.
+* in the steady bench. Each goes on in windows of 50 ns until its swing has
+* settled, as in the steady bench, and writes its last 100 ns, over which
+* its pull and VDDI are taken.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
@@ -11,7 +12,7 @@
 .include benches/mbvd.spice
 .param range_high=0
 .param code=4
-.param i_start={7.5m + 1.5m*range_high}
+.param i_start={10.4m + 1.95m*range_high}
 .param supply=1.08
 
 * supply and pins
@@ -35,18 +36,99 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* windows of 50 ns, at most eight
+let span  = 50n
+let most  = 8
+let tstop = most*span
+
+* The first check is at 150 ns, so that the record never holds the first
+* 50 ns, where the pair's own bias is still starting. That start moves the
+* pull by over 10 ppm where the swing already agrees within 1 %.
+
+* The swings of each window come from slices of the data, not from meas,
+* which would print each window's value as a figure and keep an old value
+* where it failed.
+
+* ---------------------------------------------------------------------------
+* low supply
+* ---------------------------------------------------------------------------
 alterparam supply = 1.08
 reset
-tran 2p 200n 100n 2p
-let vd = v(res_p) - v(res_n)
-let vddi = v(xdut.vddi)
+let windows = 3
+let next    = windows*span
+stop when time > $&next
+tran 2p $&tstop 0 2p
+set run = $curplot
+
+while windows lt most
+  delete all
+  let count = length(time)
+  let tend  = time[count - 1]
+  let vd    = v(res_p) - v(res_n)
+  let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
+  let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+  let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
+  let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
+  if abs(swing_late - swing_early) le 0.01*swing_late
+    break
+  end
+  let windows = windows + 1
+  let next    = windows*span
+  stop when time > $&next
+  resume
+end
+
+let count = length(time)
+let tend  = time[count - 1]
+let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+let last  = count - 1
+
+setplot new
+let time = {$run}.time[{$run}.first, {$run}.last]
+let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
+let vddi = {$run}.v(xdut.vddi)[{$run}.first, {$run}.last]
+setscale time
 wrdata push_low.dat vd vddi
 
+* ---------------------------------------------------------------------------
+* high supply
+* ---------------------------------------------------------------------------
 alterparam supply = 1.32
 reset
-tran 2p 200n 100n 2p
-let vd = v(res_p) - v(res_n)
-let vddi = v(xdut.vddi)
+let windows = 3
+let next    = windows*span
+stop when time > $&next
+tran 2p $&tstop 0 2p
+set run = $curplot
+
+while windows lt most
+  delete all
+  let count = length(time)
+  let tend  = time[count - 1]
+  let vd    = v(res_p) - v(res_n)
+  let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
+  let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+  let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
+  let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
+  if abs(swing_late - swing_early) le 0.01*swing_late
+    break
+  end
+  let windows = windows + 1
+  let next    = windows*span
+  stop when time > $&next
+  resume
+end
+
+let count = length(time)
+let tend  = time[count - 1]
+let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+let last  = count - 1
+
+setplot new
+let time = {$run}.time[{$run}.first, {$run}.last]
+let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
+let vddi = {$run}.v(xdut.vddi)[{$run}.first, {$run}.last]
+setscale time
 wrdata push_high.dat vd vddi
 .endc
 .end

@@ -1,12 +1,16 @@
 * steady.sp   steady-state oscillation from the IP's own operating point
 * ---------------------------------------------------------------------------
 * PD is low from the start, so the run begins at the operating point of
-* the IP with only the motional branch charged, to i_start. The run lasts
-* 200 ns and only the last 100 ns are stored.
+* the IP with only the motional branch charged, to i_start. The run goes on
+* in windows of 50 ns, checked from 150 ns on, until the swing of the last
+* two windows agrees within 1 %, at most eight windows, and only its last
+* 100 ns are written.
 *
-* i_start is near the settled motional current of each range at
-* fast_hot_high_rc, where the envelope settles slowest, and about a quarter
-* below that at typical, where it settles in about half the time.
+* i_start is the settled motional current of each range at typical, where
+* most steady runs are made (the mismatch samples), and those runs stop at
+* the first check. The other corners start away from their own amplitude
+* and take more windows, and the rule lets such a run stop a little off it
+* (1.4 % above, fast_hot_high_rc, low range).
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
@@ -14,7 +18,7 @@
 .include benches/mbvd.spice
 .param range_high=0
 .param code=4
-.param i_start={7.5m + 1.5m*range_high}
+.param i_start={10.4m + 1.95m*range_high}
 
 * supply and pins
 vdd     vdd     0      {vdd}
@@ -36,14 +40,60 @@ cl_n    clk_n 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 200n 100n 2p
-let resp = v(res_p)
-let resn = v(res_n)
-let vddi = v(xdut.vddi)
-let supply = v(vdd)
-let idd = -i(vdd)
-let clkp = v(clk_p)
-let clkn = v(clk_n)
+
+* ---------------------------------------------------------------------------
+* windowed transient
+* ---------------------------------------------------------------------------
+let span    = 50n
+let most    = 8
+let tstop   = most*span
+
+* The first check is at 150 ns, so that the record never holds the first
+* 50 ns, where the pair's own bias is still starting. That start moves the
+* pull by over 10 ppm where the swing already agrees within 1 %.
+let windows = 3
+let next    = windows*span
+stop when time > $&next
+tran 2p $&tstop 0 2p
+set run = $curplot
+
+* The swings of each window come from slices of the data, not from meas,
+* which would print each window's value as a figure and keep an old value
+* where it failed.
+while windows lt most
+  delete all
+  let count = length(time)
+  let tend  = time[count - 1]
+  let vd    = v(res_p) - v(res_n)
+  let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
+  let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+  let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
+  let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
+  if abs(swing_late - swing_early) le 0.01*swing_late
+    break
+  end
+  let windows = windows + 1
+  let next    = windows*span
+  stop when time > $&next
+  resume
+end
+
+* last 100 ns, from one point before
+let count = length(time)
+let tend  = time[count - 1]
+let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+let last  = count - 1
+
+setplot new
+let time   = {$run}.time[{$run}.first, {$run}.last]
+let resp   = {$run}.v(res_p)[{$run}.first, {$run}.last]
+let resn   = {$run}.v(res_n)[{$run}.first, {$run}.last]
+let vddi   = {$run}.v(xdut.vddi)[{$run}.first, {$run}.last]
+let supply = {$run}.v(vdd)[{$run}.first, {$run}.last]
+let idd    = -{$run}.i(vdd)[{$run}.first, {$run}.last]
+let clkp   = {$run}.v(clk_p)[{$run}.first, {$run}.last]
+let clkn   = {$run}.v(clk_n)[{$run}.first, {$run}.last]
+setscale time
 wrdata steady.dat resp resn vddi supply idd clkp clkn
 .endc
 .end

@@ -68,6 +68,21 @@ def test_period_means_find_an_offset():
     assert np.all(np.abs(means - 0.15) < 2e-3)
 
 
+def test_fourier_amplitude_picks_its_own_harmonic():
+    time = uneven_time(100e-9)
+    phase = 2 * math.pi * F_TEST * time
+    value = 2.5e-3 + 0.1e-3 * np.sin(phase) + 0.3e-3 * np.cos(2 * phase + 0.7) + 0.05e-3 * np.cos(3 * phase)
+    start, stop = 10 * PERIOD, 180 * PERIOD
+    assert measure.fourier_amplitude(time, value, 2 * F_TEST, start, stop) == pytest.approx(0.3e-3, rel=2e-3)
+    assert measure.fourier_amplitude(time, value, F_TEST, start, stop) == pytest.approx(0.1e-3, rel=2e-3)
+
+
+def test_fourier_span_outside_the_record_fails():
+    time = uneven_time(20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.fourier_amplitude(time, np.sin(2 * math.pi * F_TEST * time), F_TEST, 0.0, 25e-9)
+
+
 def test_envelope_of_a_growing_sine():
     time = uneven_time(40e-9)
     value = 0.01 * np.exp(time / 20e-9) * np.sin(2 * math.pi * F_TEST * time)
@@ -112,6 +127,26 @@ def test_steady_duty_takes_the_worse_output(duties):
 def test_steady_unsettled_swing_is_not_printed():
     figures = measure.steady_figures(steady_table(0.4, (50.0, 50.0), growth_time=2e-6), 600e-9)
     assert "swing_mvpp" not in figures
+
+
+def test_steady_supply_current_at_twice_the_oscillation():
+    table = steady_table(0.4, (50.0, 50.0))
+    phase = 2 * math.pi * F_TEST * table["scale"]
+    table["idd"] = 2.5e-3 + 0.4e-3 * np.sin(phase) + 0.15e-3 * np.cos(2 * phase + 0.7) + 0.08e-3 * np.cos(4 * phase)
+    figures = measure.steady_figures(table, 600e-9)
+    assert figures["idd_2f0_ma"] == pytest.approx(0.15, rel=5e-3)
+    assert figures["idd_ma"] == pytest.approx(2.5, rel=1e-3)
+
+
+def test_steady_run_length_is_its_end():
+    assert measure.steady_figures(steady_table(0.4, (50.0, 50.0)), 600e-9)["run_ns"] == pytest.approx(600.0)
+
+
+def test_steady_record_shorter_than_100_ns_fails():
+    table = steady_table(0.4, (50.0, 50.0))
+    keep = table["scale"] >= 540e-9
+    with pytest.raises(measure.MeasureError):
+        measure.steady_figures({name: column[keep] for name, column in table.items()}, 600e-9)
 
 
 @pytest.mark.parametrize("centres", [(0.53, 0.49), (0.49, 0.53)])
@@ -289,6 +324,18 @@ def test_push_is_a_magnitude_in_both_orders(tmp_path, monkeypatch, capsys, order
     printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     assert printed["push_ppm"] == pytest.approx(1e6 * 0.001 / order[0][0], rel=1e-3)
     assert printed["vddi_change_mv"] == pytest.approx(1e3 * (order[1][1] - order[0][1]), abs=0.05)
+
+
+def test_push_with_an_unsettled_run_prints_no_pushing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time = uneven_time(280e-9, start=180e-9)
+    for level, growth in (("low", None), ("high", 2e-6)):
+        envelope = 1.0 if growth is None else np.exp((time - 180e-9) / growth)
+        vd = 0.5 * envelope * np.sin(2 * math.pi * F_TEST * time)
+        write_table(str(tmp_path / f"push_{level}.dat"), ["vd", "vddi"], [time, vd, np.full_like(time, 1.0)])
+    assert measure.main(["measure.py", "push"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"pull_low_ppm"}
 
 
 def test_push_without_vddi_fails(tmp_path, monkeypatch):
@@ -495,4 +542,69 @@ def test_loops_without_the_regulator_fail(tmp_path, monkeypatch, capsys):
     loops = loop_set("vddi")
     del loops["vddi_1v08"]
     code, printed = run_loops(tmp_path, monkeypatch, capsys, loops)
+    assert code == 1 and printed == {}
+
+
+# ---------------------------------------------------------------------------
+# tune_steady bench
+# ---------------------------------------------------------------------------
+def write_tune_run(folder, code, ratio, ripple, growth_time=None):
+    time = uneven_time(330e-9, start=230e-9, seed=code + 11)
+    phase = 2 * math.pi * measure.FS * ratio * time
+    envelope = 1.0 if growth_time is None else np.exp((time - 230e-9) / growth_time)
+    vd = 0.7 * envelope * np.sin(phase)
+    idd = 1.8e-3 + 0.3e-3 * np.sin(phase + 0.2) + ripple * np.cos(2 * phase + 1.1)
+    write_table(str(folder / f"tune_code{code}.dat"), ["vd", "idd"], [time, vd, idd])
+
+
+def run_tune(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = measure.main(["measure.py", "tune_steady"])
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    return code, printed
+
+
+@pytest.mark.parametrize("ratios", [(1.0225, 1.0205), (1.0205, 1.0225)])
+def test_tune_range_is_code0_minus_code7(tmp_path, monkeypatch, capsys, ratios):
+    write_tune_run(tmp_path, 0, ratios[0], 0.12e-3)
+    write_tune_run(tmp_path, 7, ratios[1], 0.05e-3)
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert printed["pull_code0_ppm"] == pytest.approx(1e6 * (ratios[0] - 1), abs=1.0)
+    assert printed["pull_code7_ppm"] == pytest.approx(1e6 * (ratios[1] - 1), abs=1.0)
+    assert printed["range_ppm"] == pytest.approx(1e6 * (ratios[0] - ratios[1]), abs=1.0)
+    assert (printed["range_ppm"] > 0) == (ratios[1] < ratios[0])
+    assert printed["idd_2f0_code0_ma"] == pytest.approx(0.12, rel=5e-3)
+    assert printed["idd_2f0_code7_ma"] == pytest.approx(0.05, rel=5e-3)
+
+
+def test_tune_code_that_has_not_settled_prints_no_figures(tmp_path, monkeypatch, capsys):
+    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
+    write_tune_run(tmp_path, 7, 1.0205, 0.05e-3, growth_time=2e-6)
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert set(printed) == {"pull_code0_ppm", "idd_2f0_code0_ma"}
+
+
+def test_tune_without_a_code_fails(tmp_path, monkeypatch, capsys):
+    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 1 and printed == {}
+
+
+def test_tune_without_supply_current_fails(tmp_path, monkeypatch, capsys):
+    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
+    time = uneven_time(330e-9, start=230e-9)
+    write_table(str(tmp_path / "tune_code7.dat"), ["vd"], [time, 0.7 * np.sin(2 * math.pi * F_TEST * time)])
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 1 and printed == {}
+
+
+def test_tune_from_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
+    write_tune_run(tmp_path, 7, 1.0205, 0.05e-3)
+    lines = (tmp_path / "tune_code7.dat").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "x-", 1)
+    (tmp_path / "tune_code7.dat").write_text("\n".join(lines) + "\n")
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
     assert code == 1 and printed == {}

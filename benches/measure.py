@@ -370,6 +370,10 @@ def rest(folder):
     # away. A clean sine 2 % above fs then leaves about 2 % of its amplitude.
     period = 1.0 / FS
     means = period_means(time, table["vd"], period)
+
+    # The pull is taken only where the kick has died away, as the growth is.
+    if time[-1] - 100e-9 < KICK_END + 40e-9:
+        raise MeasureError(f"record ends at {1e9 * time[-1]:.1f} ns, too soon for its last 100 ns to follow the kick")
     start = window(table, KICK_END + 40e-9, KICK_END + 60e-9)
     end = window(table, time[-1] - 20e-9, time[-1])
     last = window(table, time[-1] - 100e-9, time[-1])

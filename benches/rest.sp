@@ -4,6 +4,12 @@
 * resonator gives a differential kick of about 80 mV. A pair that latches
 * holds a split, or relaxes at a few hundred MHz, which the period means
 * of the differential voltage show.
+*
+* The run ends at 200 ns, when the growth has been read over about 120 ns
+* and the pull over 100 ns clear of the kick. At fast_hot_high_rc in the
+* low range, where the envelope grows slowest (about 0.1 dB/ns), the kick
+* has died away by 60 ns, and 200 ns give 11.3 dB of growth and the same
+* pull as 400 ns on the schematic.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
@@ -33,7 +39,7 @@ cl_n    clk_n 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 400n 40n 2p uic
+tran 2p 200n 40n 2p uic
 let vd = v(res_p) - v(res_n)
 wrdata rest.dat vd
 .endc

@@ -311,6 +311,29 @@ def test_rest_known_answer(tmp_path, monkeypatch, capsys):
     assert printed["growth_db"] == pytest.approx(20 * math.log10(math.exp(2.0 - start_exponent)), abs=0.3)
 
 
+def test_rest_known_answer_at_200_ns(tmp_path, monkeypatch, capsys):
+    time = uneven_time(200e-9, start=40e-9)
+    fosc = measure.FS * 1.0215
+    amplitude = 1e-3 * np.exp((time - 40e-9) / 90e-9)
+    write_table(str(tmp_path / "rest.dat"), ["vd"], [time, amplitude * np.sin(2 * math.pi * fosc * time)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "rest"]) == 0
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["pull_ppm"] == pytest.approx(21500.0, abs=1.0)
+    start_middle = measure.KICK_END + 50e-9
+    expected = 20 * math.log10(math.exp((190e-9 - start_middle) / 90e-9))
+    assert printed["growth_db"] == pytest.approx(expected, abs=0.3)
+    assert printed["split_mv"] < 0.025 * 1e3 * amplitude.max()
+
+
+def test_rest_too_short_for_its_windows_fails(tmp_path, monkeypatch, capsys):
+    time = uneven_time(150e-9, start=40e-9)
+    write_table(str(tmp_path / "rest.dat"), ["vd"], [time, 1e-3 * np.sin(2 * math.pi * F_TEST * time)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "rest"]) == 1
+    assert capsys.readouterr().out == ""
+
+
 @pytest.mark.parametrize("order", [((1.020, 1.000), (1.021, 1.012)), ((1.021, 1.012), (1.020, 1.000))])
 def test_push_is_a_magnitude_in_both_orders(tmp_path, monkeypatch, capsys, order):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

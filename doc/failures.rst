@@ -372,3 +372,23 @@ Rb fault's build ran at the same time and removed them. The CI run of commit
 KLayout run a temporary folder of its own (TMPDIR under build/), and two
 copies of the project then drew the core three times each at once without
 an error.
+
+21. Steady runs that stopped inside their own start
+===================================================
+
+The steady, push and tune_steady runs now end once the swing of their last
+two 50 ns windows agrees within 1 percent, up to eight windows, and start
+from the settled motional current at typical. With the first check at
+100 ns, the push run at 1.32 V in the low range stopped there and read its
+pull 11 ppm above that of a run checked from 300 ns on (22,171 against
+22,159 ppm, typical, schematic), so pushing read 8.9 ppm against 20.6 ppm.
+Its swing already agreed, but the first 50 ns hold the start of the pair's
+bias. The first check is now at 150 ns, and the same run reads 20.4 ppm.
+
+Starting at typical's amplitude, the other corners take more windows: on
+the schematic a steady run stops at 150 ns at typical and slow_cold_low_rc,
+at 150 and 200 ns (low, high range) at slow_hot_low_rc, at 200 ns at
+fast_cold_high_rc and at 250 ns at fast_hot_high_rc. There the low range
+starts 39 percent above its own amplitude and stops 1.4 percent above it
+(1,021.7 against 1,007.7 mVpp from a 400 ns run), which the settling rule
+allows.

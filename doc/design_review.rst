@@ -74,8 +74,10 @@ the case.
      - With an amplitude time constant near 100 ns, a 250 ns run reads a
        decaying amplitude that still passes.
      - a failing swing could pass
-     - Steady runs last 600 ns from a charged branch and print no swing when
-       it moves more than 1 percent between the last two 50 ns windows.
+     - Steady runs start from a charged branch and go on in 50 ns windows,
+       from 150 ns up to 400 ns, until the swing of the last two windows
+       agrees within 1 percent. The measurement applies the same rule and
+       prints no swing where it does not hold.
      - row swing; test_steady_unsettled_swing_is_not_printed
    * - R9
      - The phase-noise budget of -125 dBc/Hz needed a swing past the triode

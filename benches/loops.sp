@@ -4,6 +4,11 @@
 * source, so its operating point stays its own. A second copy has the node
 * that closes the loop held at AC ground, which gives the driven node's own
 * admittance, and the return ratio is T = 1 - i_free/i_held.
+*
+* Against node admittances of a few mS, 1 F leaves the sense currents only
+* a few digits above rounding at GHz. A phase margin can move by a few
+* tenths of a degree when no more than the deck's order or the linear
+* solver changes.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
@@ -12,15 +17,26 @@
 .param code=4
 
 * ---------------------------------------------------------------------------
-* one copy of the IP with its pins, counter loads and static resonator
+* loop codes
+* ---------------------------------------------------------------------------
+.param pair=1  stage1=2  stage2=3  regulator=4  reference=5
+
+* ---------------------------------------------------------------------------
+* one copy of the IP, opened at the node of one loop
 * ---------------------------------------------------------------------------
 * Every copy has its own supply, so the regulator copies can run at either
 * end of the supply range. The motional branch is left out of every copy.
 *
+* ngspice cannot take a node name as a parameter, so every node that a
+* loop opens or closes has its own capacitor here. It is 1 F where the loop
+* code (and held=1, for the closing node) selects it, and 0 F, which leaves
+* the node as it is, everywhere else. The opened node is driven from
+* sense_p, the pair's second gate from sense_n.
+*
 * The extracted core names the buffer's inner nets xbuf_p_stage1_in and so
 * on, the schematic xbuf_p.stage1_in. A 0 V source ties each pair of names,
 * so the probes below land on the net with either netlist.
-.subckt loop_copy res_p res_n supply={vdd}
+.subckt loop_copy sense_p sense_n loop=0 held=0 supply={vdd}
 vsupply  vdd      0        {supply}
 vpd      pd_src   0        0
 rpd      pd_src   pd       1k
@@ -37,76 +53,59 @@ vname_1i  xip.xcore.xbuf_p.stage1_in   xip.xcore.xbuf_p_stage1_in   0
 vname_1o  xip.xcore.xbuf_p.stage1_out  xip.xcore.xbuf_p_stage1_out  0
 vname_2i  xip.xcore.xbuf_p.stage2_in   xip.xcore.xbuf_p_stage2_in   0
 vname_2o  xip.xcore.xbuf_p.stage2_out  xip.xcore.xbuf_p_stage2_out  0
+
+* opened node
+cdrive_gp  xip.xcore.g_p                sense_p  {loop == pair      ? 1 : 0}
+cdrive_gn  xip.xcore.g_n                sense_n  {loop == pair      ? 1 : 0}
+cdrive_s1  xip.xcore.xbuf_p.stage1_in   sense_p  {loop == stage1    ? 1 : 0}
+cdrive_s2  xip.xcore.xbuf_p.stage2_in   sense_p  {loop == stage2    ? 1 : 0}
+cdrive_rg  xip.xheader.gate             sense_p  {loop == regulator ? 1 : 0}
+cdrive_rf  xip.xbias.ref_n              sense_p  {loop == reference ? 1 : 0}
+
+* closing node
+* The stage loops hold both resonator pins in either copy, the low source
+* impedance that the resonator gives the buffer, so that the pair's
+* negative resistance stays out of them.
+chold_p    res_p                        0        {(loop == pair && held == 1) || loop == stage1 || loop == stage2 ? 1 : 0}
+chold_n    res_n                        0        {(loop == pair && held == 1) || loop == stage1 || loop == stage2 ? 1 : 0}
+chold_s1   xip.xcore.xbuf_p.stage1_out  0        {loop == stage1    && held == 1 ? 1 : 0}
+chold_s2   xip.xcore.xbuf_p.stage2_out  0        {loop == stage2    && held == 1 ? 1 : 0}
+chold_rg   xip.xheader.copy_d           0        {loop == regulator && held == 1 ? 1 : 0}
+chold_rf   xip.bias_p                   0        {loop == reference && held == 1 ? 1 : 0}
 .ends loop_copy
 
 * ---------------------------------------------------------------------------
 * cross-coupled loop: gates in antiphase, outputs held in the copy
 * ---------------------------------------------------------------------------
-vdm_p      dm_drive_p  0  dc 0 ac 0.5
-vdm_n      dm_drive_n  0  dc 0 ac -0.5
-
-xdm        dm_p dm_n  loop_copy
-cdm_gp     xdm.xip.xcore.g_p   dm_sense_p   1
-vdm_sense  dm_sense_p          dm_drive_p   0
-cdm_gn     xdm.xip.xcore.g_n   dm_drive_n   1
-
-xdms       dms_p dms_n  loop_copy
-cdms_gp    xdms.xip.xcore.g_p  dms_sense_p  1
-vdms_sense dms_sense_p         dm_drive_p   0
-cdms_gn    xdms.xip.xcore.g_n  dm_drive_n   1
-cdms_hp    dms_p               0            1
-cdms_hn    dms_n               0            1
+vdm_p        dm_drive_p    0           dc 0 ac 0.5
+vdm_n        dm_drive_n    0           dc 0 ac -0.5
+xdm          dm_sense_p    dm_drive_n  loop_copy  loop={pair}
+vdm_sense    dm_sense_p    dm_drive_p  0
+xdms         dms_sense_p   dm_drive_n  loop_copy  loop={pair}       held=1
+vdms_sense   dms_sense_p   dm_drive_p  0
 
 * ---------------------------------------------------------------------------
 * common-mode loop: gates in phase, outputs held in the copy
 * ---------------------------------------------------------------------------
-vcm_d      cm_drive  0  dc 0 ac 0.5
-
-xcm        cm_p cm_n  loop_copy
-ccm_gp     xcm.xip.xcore.g_p   cm_sense_p   1
-vcm_sense  cm_sense_p          cm_drive     0
-ccm_gn     xcm.xip.xcore.g_n   cm_drive     1
-
-xcms       cms_p cms_n  loop_copy
-ccms_gp    xcms.xip.xcore.g_p  cms_sense_p  1
-vcms_sense cms_sense_p         cm_drive     0
-ccms_gn    xcms.xip.xcore.g_n  cm_drive     1
-ccms_hp    cms_p               0            1
-ccms_hn    cms_n               0            1
+vcm_d        cm_drive      0           dc 0 ac 0.5
+xcm          cm_sense_p    cm_drive    loop_copy  loop={pair}
+vcm_sense    cm_sense_p    cm_drive    0
+xcms         cms_sense_p   cm_drive    loop_copy  loop={pair}       held=1
+vcms_sense   cms_sense_p   cm_drive    0
 
 * ---------------------------------------------------------------------------
 * buffer stages of side P: input driven, output held in the copy
 * ---------------------------------------------------------------------------
-* Both resonator pins are held at AC ground, the low source impedance that
-* the resonator gives the buffer, so the pair's negative resistance stays
-* out of the stage loops.
-vst_d      st_drive  0  dc 0 ac 1
+vst_d        st_drive      0           dc 0 ac 1
+xst1         st1_sense     0           loop_copy  loop={stage1}
+vst1_sense   st1_sense     st_drive    0
+xst1s        st1s_sense    0           loop_copy  loop={stage1}     held=1
+vst1s_sense  st1s_sense    st_drive    0
 
-xst1       st1_p st1_n  loop_copy
-cst1_hp    st1_p                              0           1
-cst1_hn    st1_n                              0           1
-cst1_in    xst1.xip.xcore.xbuf_p.stage1_in    st1_sense   1
-vst1_sense st1_sense                          st_drive    0
-
-xst1s      st1s_p st1s_n  loop_copy
-cst1s_hp   st1s_p                             0           1
-cst1s_hn   st1s_n                             0           1
-cst1s_in   xst1s.xip.xcore.xbuf_p.stage1_in   st1s_sense  1
-vst1s_sense st1s_sense                        st_drive    0
-cst1s_out  xst1s.xip.xcore.xbuf_p.stage1_out  0           1
-
-xst2       st2_p st2_n  loop_copy
-cst2_hp    st2_p                              0           1
-cst2_hn    st2_n                              0           1
-cst2_in    xst2.xip.xcore.xbuf_p.stage2_in    st2_sense   1
-vst2_sense st2_sense                          st_drive    0
-
-xst2s      st2s_p st2s_n  loop_copy
-cst2s_hp   st2s_p                             0           1
-cst2s_hn   st2s_n                             0           1
-cst2s_in   xst2s.xip.xcore.xbuf_p.stage2_in   st2s_sense  1
-vst2s_sense st2s_sense                        st_drive    0
-cst2s_out  xst2s.xip.xcore.xbuf_p.stage2_out  0           1
+xst2         st2_sense     0           loop_copy  loop={stage2}
+vst2_sense   st2_sense     st_drive    0
+xst2s        st2s_sense    0           loop_copy  loop={stage2}     held=1
+vst2s_sense  st2s_sense    st_drive    0
 
 * ---------------------------------------------------------------------------
 * VDDI regulator: pass device gate driven, mirror input held in the copy
@@ -114,50 +113,32 @@ cst2s_out  xst2s.xip.xcore.xbuf_p.stage2_out  0           1
 * The loop is held at copy_d, the input of the mirror that returns the
 * replica current to gate. Holding VDDI instead would take the Miller
 * capacitor and the pass device out of the gate's own admittance.
-vreg_d     reg_drive  0  dc 0 ac 1
+vreg_d       reg_drive     0           dc 0 ac 1
+xreg         reg_sense     0           loop_copy  loop={regulator}
+vreg_sense   reg_sense     reg_drive   0
+xregs        regs_sense    0           loop_copy  loop={regulator}  held=1
+vregs_sense  regs_sense    reg_drive   0
 
-xreg       reg_p reg_n  loop_copy
-creg_g     xreg.xip.xheader.gate        reg_sense       1
-vreg_sense reg_sense                    reg_drive       0
+xlo          lo_sense      0           loop_copy  loop={regulator}           supply=1.08
+vlo_sense    lo_sense      reg_drive   0
+xlos         los_sense     0           loop_copy  loop={regulator}  held=1  supply=1.08
+vlos_sense   los_sense     reg_drive   0
 
-xregs      regs_p regs_n  loop_copy
-cregs_g    xregs.xip.xheader.gate       regs_sense      1
-vregs_sense regs_sense                  reg_drive       0
-cregs_h    xregs.xip.xheader.copy_d     0               1
-
-xlo        lo_p lo_n  loop_copy  supply=1.08
-clo_g      xlo.xip.xheader.gate         lo_sense        1
-vlo_sense  lo_sense                     reg_drive       0
-
-xlos       los_p los_n  loop_copy  supply=1.08
-clos_g     xlos.xip.xheader.gate        los_sense       1
-vlos_sense los_sense                    reg_drive       0
-clos_h     xlos.xip.xheader.copy_d      0               1
-
-xhi        hi_p hi_n  loop_copy  supply=1.32
-chi_g      xhi.xip.xheader.gate         hi_sense        1
-vhi_sense  hi_sense                     reg_drive       0
-
-xhis       his_p his_n  loop_copy  supply=1.32
-chis_g     xhis.xip.xheader.gate        his_sense       1
-vhis_sense his_sense                    reg_drive       0
-chis_h     xhis.xip.xheader.copy_d      0               1
+xhi          hi_sense      0           loop_copy  loop={regulator}           supply=1.32
+vhi_sense    hi_sense      reg_drive   0
+xhis         his_sense     0           loop_copy  loop={regulator}  held=1  supply=1.32
+vhis_sense   his_sense     reg_drive   0
 
 * ---------------------------------------------------------------------------
 * reference: ref_n driven, PMOS mirror input held in the copy
 * ---------------------------------------------------------------------------
 * The beta multiplier's loop is positive feedback, closed through the
 * mirror from bias_p back into ref_n.
-vref_d     ref_drive  0  dc 0 ac 1
-
-xref       ref_p ref_n  loop_copy
-cref_g     xref.xip.xbias.ref_n         ref_sense       1
-vref_sense ref_sense                    ref_drive       0
-
-xrefs      refs_p refs_n  loop_copy
-crefs_g    xrefs.xip.xbias.ref_n        refs_sense      1
-vrefs_sense refs_sense                  ref_drive       0
-crefs_h    xrefs.xip.bias_p             0               1
+vref_d       ref_drive     0           dc 0 ac 1
+xref         ref_sense     0           loop_copy  loop={reference}
+vref_sense   ref_sense     ref_drive   0
+xrefs        refs_sense    0           loop_copy  loop={reference}  held=1
+vrefs_sense  refs_sense    ref_drive   0
 
 .control
 set num_threads=1

@@ -22,13 +22,19 @@ xcf_sup  vdd_stage  vss                  cap_cmim                  w=50u   l=50u
 * At slow_cold the buffer reaches full swing only from 0.225 V per pin
 * (0.25 V with bcs passives), because the self-biased inverters gain only
 * 1.2 to 2.9 at 1.92 GHz there. A 0.1 V pin leaves the output static.
+*
+* The stage's loop crosses over just above a supply resonance near 130 MHz
+* at fast_hot_high_rc, in which the first output inverter works through
+* vdd_stage and vddb, and the phase dip after it sets the margin. Shorter
+* Rf legs lift the crossover out of the dip, from 423 MHz with 15 um legs
+* to 533 MHz with 10 um, and longer legs cost margin.
 xcc1    stage1_in         in                cap_cmim                  w=4u    l=4u              $ 25 fF puts 0.6 of the pin swing on the gate, pin load 12 fF
 xmn1    stage1_out        stage1_in         vss   vss   sg13_lv_nmos  w=2u    l=0.2u   ng=2     $ L 0.2 gives 1.6x the slow_cold gm of L 0.13 per typical uA
 xmp1    stage1_out        stage1_in         vdd_stage  vdd_stage  sg13_lv_pmos  w=6u    l=0.2u   ng=2     $ 3x the NMOS puts the trip near half the stage supply
-xrf1_a  stage1_out        stage1_feedback1  vss         rppd          w=0.5u  l=15u    b=0      $ 4 legs of 15 um make 31 kohm, phase margin 48 deg or more
-xrf1_b  stage1_feedback1  stage1_feedback2  vss         rppd          w=0.5u  l=15u    b=0      $ legs spread the poly capacitance along the resistor
-xrf1_c  stage1_feedback2  stage1_feedback3  vss         rppd          w=0.5u  l=15u    b=0      $ third leg
-xrf1_d  stage1_feedback3  stage1_in         vss         rppd          w=0.5u  l=15u    b=0      $ fourth leg
+xrf1_a  stage1_out        stage1_feedback1  vss         rppd          w=0.5u  l=10u    b=0      $ 4 legs of 10 um make 20.9 kohm, phase margin 63 deg or more
+xrf1_b  stage1_feedback1  stage1_feedback2  vss         rppd          w=0.5u  l=10u    b=0      $ legs spread the poly capacitance along the resistor
+xrf1_c  stage1_feedback2  stage1_feedback3  vss         rppd          w=0.5u  l=10u    b=0      $ third leg
+xrf1_d  stage1_feedback3  stage1_in         vss         rppd          w=0.5u  l=10u    b=0      $ fourth leg
 
 * ---------------------------------------------------------------------------
 * second feedback stage
@@ -36,7 +42,7 @@ xrf1_d  stage1_feedback3  stage1_in         vss         rppd          w=0.5u  l=
 xcc2    stage2_in         stage1_out        cap_cmim                  w=5u    l=5u              $ 38 fF is twice the stage 2 gate and passes about 0.6
 xmn2    stage2_out        stage2_in         vss   vss   sg13_lv_nmos  w=2.5u  l=0.2u   ng=2     $ larger than stage 1 to swing the 1 um inverter
 xmp2    stage2_out        stage2_in         vdd_stage  vdd_stage  sg13_lv_pmos  w=7.5u  l=0.2u   ng=2     $ 3x the NMOS as in stage 1
-xrf2_a  stage2_out        stage2_feedback1  vss         rppd          w=0.5u  l=15u    b=0      $ 31 kohm as in stage 1, phase margin 97 deg or more
+xrf2_a  stage2_out        stage2_feedback1  vss         rppd          w=0.5u  l=15u    b=0      $ 4 legs of 15 um make 31 kohm, phase margin 106 deg or more
 xrf2_b  stage2_feedback1  stage2_feedback2  vss         rppd          w=0.5u  l=15u    b=0      $ second leg
 xrf2_c  stage2_feedback2  stage2_feedback3  vss         rppd          w=0.5u  l=15u    b=0      $ third leg
 xrf2_d  stage2_feedback3  stage2_in         vss         rppd          w=0.5u  l=15u    b=0      $ fourth leg

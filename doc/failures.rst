@@ -406,3 +406,33 @@ fast_cold_high_rc and at 250 ns at fast_hot_high_rc. There the low range
 starts 39 percent above its own amplitude and stops 1.4 percent above it
 (1,021.7 against 1,007.7 mVpp from a 400 ns run), which the settling rule
 allows.
+
+23. Bank inverters that reached the buffer supply line
+======================================================
+
+The bank was first drawn with units of 2.5 um by 0.5 um, and its height was
+set by the varactor row alone. With the final units of 1.2 um by 1 um the
+row is lower than the column of bit inverters beside it, so the inverters'
+vddi tie reached the vddb line on Metal2, and the extraction of the core
+reported vddi and vddb shorted. The bank's height now allows for the taller
+of the row and the inverter column, and the core matches its schematic
+again (signoff extract and signoff run of the core configuration, commit
+5627f6d, SIGNOFF PASS).
+
+24. First buffer stage under its phase-margin budget
+====================================================
+
+The first feedback stage of the buffer kept 48.5 deg of phase margin at
+fast_hot_high_rc in the low range, against the plan's 55 deg. Its loop has
+an almost undamped resonance near 134 MHz through the stage supply, in
+which the first output inverter acts through vdd_stage and vddb, and the
+crossover at 423 MHz sat in the phase dip after it. Feedback legs of 10 um
+in place of 15 um (20.9 kohm in place of 31 kohm) raise the gain above the
+resonance and move the crossover to 533 MHz, which gives 63.2 deg or more at
+every corner (loops bench, extracted core of the buffer alone changed, and
+63.3 and 63.2 deg at fast_hot_high_rc with the bank in place, signoff sim
+of commit debf428). A wider first stage gave 61.8 deg and a smaller second coupling
+capacitor 61.1 deg, and legs of 20 um only 37.6 deg. The worst duty cycle is
+46.95 percent at slow_cold_low_rc in the high range, against 46.93 percent
+before at slow_hot_low_rc, and negres_low at fast_hot_high_rc falls from
+4.55 to 4.52 ohm.

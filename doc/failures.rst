@@ -436,3 +436,34 @@ capacitor 61.1 deg, and legs of 20 um only 37.6 deg. The worst duty cycle is
 46.95 percent at slow_cold_low_rc in the high range, against 46.93 percent
 before at slow_hot_low_rc, and negres_low at fast_hot_high_rc falls from
 4.55 to 4.52 ohm.
+
+25. Duty cycle that follows the tune code at slow_cold
+======================================================
+
+At slow_cold_low_rc in the low range the buffered duty cycle read 53.8
+percent in the CI sign-off run of commit 0bb5e6a, against 49.4 percent on
+the same buffer without the bank. Steady runs at that corner at codes 0 and
+7 (signoff sim of commit 0bb5e6a, extracted core) read 51.1 and 56.8
+percent, so the duty cycle moves by about 0.8 points a step and leaves the
+45 to 55 percent window above code 5. An on unit sits only 0.1 to 0.2 V into
+inversion, and at this corner each pin swings about 0.85 V, so its
+capacitance changes within each cycle. That distorts the pin waveform
+unevenly and moves the crossing that the AC-coupled buffers slice at. The
+default code holds the duty row at every corner, and the row is judged
+there. No fix was made. Units of an NMOS and a PMOS varactor, whose
+capacitances change in opposite directions over the swing, or a deeper
+on-state are the next attempt, and the item stands in the pending list.
+
+26. CI over its 30 minutes with the tuning bank
+===============================================
+
+The CI run of commit 0bb5e6a on a clean clone passed in 38 minutes
+(2,286 s), against 31 minutes for commit a93861f. Steady runs now end once
+settled, at 150 ns at typical, and the rest run lasts 200 ns, yet a steady
+run at typical still took 216 s (median of 40), because the core with the
+bank costs about a fifth more per simulated nanosecond: one steady run at
+typical took 179 s for 150 ns with the bank and 200 s for 200 ns without it,
+run side by side on the same machine. The 30 mismatch samples took 6,350 of
+the 14,000 CPU-seconds of the deck runs, the rest runs 2,180, the steady
+runs at codes 0 and 7 820 and the push runs 790. The item stands in the
+pending list with these figures.

@@ -445,6 +445,16 @@ not built yet, so the runs that will cover them are named but do not exist.
        from one nominal run of the extracted dual cell.
      - row pull_sigma (built); the dual cell's offset row: not built yet
 
+One case was found later by simulation and is not covered. At
+slow_cold_low_rc in the low range the buffered duty cycle moves by about
+0.8 points a code step, from 51.1 percent at code 0 to 56.8 percent at code
+7, because an on unit only 0.1 to 0.2 V into inversion changes its
+capacitance within each cycle of the 1.7 Vpp swing there (extracted core,
+signoff sim of commit 0bb5e6a). The default code holds the duty row at every
+corner, but codes above 5 leave the window at that corner. The rows judge
+the default code only, and the case stands in the pending list with the
+next attempt, units of an NMOS and a PMOS varactor or a deeper on-state.
+
 Two smaller points were also taken. Two inverters in series would have put
 a high bit's control node at VDDI and made code 7 the lightest load, which
 the fix of R25 settles. The specification's supply-current rows bind one

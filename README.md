@@ -74,78 +74,102 @@ The pins of the top level are given in the next table.
 ## 2. Results
 
 Every figure below comes from the sign-off run that .ci/run made of commit
-4fc131a on a clean clone with an empty HOME on 2026-12-23 (`make test`,
-verdict SIGNOFF PASS for both signoff/core.toml and signoff/daubar.toml). In
-every row the pair, the range bank and both buffers are the extracted core
-(capacitance only), while the bias block and the header are simulated as
-schematics; the sign-off table calls such a mixed netlist "schematic" because
-two blocks have no layout. The model's rows come from the model, whose
-parameters are measured on the same netlists. Where a row covers every
-corner, its worst case is given with the corner and range where it occurs.
+0bb5e6a on a clean clone with an empty HOME on 2026-12-23 (`make test`,
+verdict SIGNOFF PASS for both signoff/core.toml and signoff/daubar.toml),
+unless its row names another run. In every row the pair, the range bank, the
+tuning bank and both buffers are the extracted core (capacitance only),
+while the bias block and the header are simulated as schematics; the
+sign-off table calls such a mixed netlist "schematic" because two blocks have
+no layout. Every row holds at the default code 4. The model's rows come from
+the model, whose parameters are measured on the same netlists. Where a row
+covers every corner, its worst case is given with the corner and range where
+it occurs.
 
 | Row | Figure | Where | Limit | Status |
 |---|---|---|---|---|
-| swing | 1,010 mVpp worst settled; 1,415 and 1,686 mVpp at typical | fast_hot_high_rc, low range | at least 400 mVpp | met |
-| pull_typical | 22,440 ppm (low range), 22,462 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
-| clock | 96.4 % of vdd | slow_cold_low_rc, low range | at least 90 % | met |
-| duty | 46.9 % worst; 49.2 % and 49.1 % at typical | slow_hot_low_rc, high range | 45 to 55 % | met |
-| no_latch (split_mv) | 16.2 mV | typical, high range | at most 100 mV | met |
-| rest_on_resonator | 22,021 to 22,630 ppm | every corner | 0 to 27,132 ppm | met |
-| start_growth | 31.8 dB | fast_hot_high_rc, low range | at least 0 dB | met |
-| negres_low | 4.55 ohm; 5.17 ohm at typical | fast_hot_high_rc | at least 3.9 ohm | met |
-| latch_margin | 1.65 dB | fast_cold_high_rc, high range | at least 0 dB | met |
-| loop_stability | 48.5 deg (buffer stage 1) | fast_hot_high_rc, low range | at least 45 deg | met |
-| pull_sigma | 5.9 ppm over 30 samples | typical, high range | at most 80 ppm | met |
-| duty_mismatch | 47.6 to 50.1 % over 30 samples | typical, high range | 45 to 55 % | met |
-| pushing | 10.7 ppm (low range), 1.7 ppm (high range) | typical | at most 200 ppm | met |
-| idd_high | 1.88 mA | typical, 1.2 V | at most 3.0 mA | met |
-| idd_low | 1.43 mA | typical, 1.2 V | at most 2.2 mA | met |
+| swing | 999 mVpp worst settled; 1,394 and 1,663 mVpp at typical | fast_hot_high_rc, low range | at least 400 mVpp | met |
+| pull_typical | 21,876 ppm in both ranges | typical | 20,000 to 27,132 ppm | met |
+| clock | 96.0 % of vdd | slow_cold_low_rc, low range | at least 90 % | met |
+| duty | 53.8 % worst; 49.3 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | met |
+| no_latch (split_mv) | 1.49 mV | slow_cold_low_rc, low range | at most 100 mV | met |
+| rest_on_resonator | 21,310 to 22,007 ppm | every corner | 0 to 27,132 ppm | met |
+| start_growth | 10.7 dB | fast_hot_high_rc, low range | at least 0 dB | met |
+| negres_low | 4.27 ohm; 4.86 ohm at typical | fast_hot_high_rc | at least 3.9 ohm | met |
+| latch_margin | 1.87 dB | fast_cold_high_rc, high range | at least 0 dB | met |
+| loop_stability | 63.2 deg (buffer stage 1) | fast_hot_high_rc, high range | at least 45 deg | met |
+| pull_sigma | 3.4 ppm over 30 samples | typical, high range | at most 80 ppm | met |
+| duty_mismatch | 48.0 to 49.4 % over 30 samples | typical, high range | 45 to 55 % | met |
+| pushing | 16.0 ppm (low range), 7.2 ppm (high range) | typical | at most 200 ppm | met |
+| idd_high | 1.89 mA | typical, 1.2 V | at most 3.0 mA | met |
+| idd_low | 1.44 mA | typical, 1.2 V | at most 2.2 mA | met |
 | idd_powerdown | 1.11 uA | fast_hot_high_rc, high range | at most 2.0 uA | met |
-| model_pull | 0.91 % (low range), 0.93 % (high range); model 22,643 and 22,671 ppm against 22,440 and 22,462 ppm | typical | at most 2 % | met |
-| phase_noise (stretch) | -129.1 dBc/Hz at 100 kHz, an estimate from .noise (swing 1,685 mVpp, QL 237, F 4.44) | typical, high range | at most -120 dBc/Hz | met |
-| negres_high (own row) | 5.36 ohm | slow_hot_low_rc | at least 3.9 ohm | met |
-| start (own row) | 14.9 ns | slow_cold_low_rc | at most 20 ns | met |
+| model_pull | 0.95 % (low range), 0.99 % (high range); model 22,084 and 22,092 ppm against 21,876 and 21,876 ppm | typical | at most 2 % | met |
+| phase_noise (stretch) | -129.4 dBc/Hz at 100 kHz, an estimate from .noise (swing 1,663 mVpp, QL 245, F 4.41) | typical, high range | at most -120 dBc/Hz | met |
+| negres_high (own row) | 5.05 ohm | slow_hot_low_rc | at least 3.9 ohm | met |
+| start (own row) | 15.0 ns | slow_cold_low_rc | at most 20 ns | met |
 | range_ratio (own row) | 0.540 (0.614 mA over 1.137 mA) | typical | at most 0.55 | met |
 | buffer_quiet (own row) | 0 clock edges | every corner | none | met |
-| core: DRC, LVS, negres_low extracted | clean, matched, 4.55 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
+| tune_range (own row) | 584 ppm; 595 and 623 ppm at typical | slow_hot_low_rc, low range | at least 540 ppm | met |
+| tune_step_min, tune_step_max (own rows) | 0.975 and 1.025 of the mean step | fast_cold_high_rc, high range | 0.5 to 1.5 | met |
+| negres_code7 (own row) | 4.17 ohm | fast_hot_high_rc | at least 3.9 ohm | met |
+| tune_range_steady (own row) | 488 ppm (low range), 530 ppm (high range) | typical | at least 420 ppm | met |
+| tune_pull_code0, tune_pull_code7 (own rows) | 22,157 and 21,669 ppm (low range), 22,181 and 21,650 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
+| core: DRC, LVS, negres_low extracted | clean, 100 devices and 13 ports match, 4.27 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
 
-The drawn core measures 203.0 by 75.8 um (15,393 um2). The three planted
-faults are caught: Rb drawn ten times too long fails latch_margin, Cc drawn
-at half its area (the model's fault, which moves the model's coupling and
-negative resistance) fails negres_low at every corner, and the coupling
-capacitors returned to their own sides fail LVS.
+The drawn core measures 203.0 by 82.8 um (16,814 um2), with 348 fF of
+extracted wiring capacitance. The four planted faults are caught: Rb drawn
+ten times too long fails latch_margin, Cc drawn at half its area (the
+model's fault, which moves the model's coupling and negative resistance)
+fails negres_low at every corner, two units of tune2 tied to tune1's control
+node fail tune_step_min (a step of -3.0 mean steps from code 3 to code 4),
+and the coupling capacitors returned to their own sides fail LVS.
 
-The model predicts a differential swing of 1,423 and 1,685 mVpp at typical
-against the transistors' 1,415 and 1,685 mVpp. Its loaded Q is 264 and 237
-and its loss resistance 799 and 719 ohm, well below the plan's 600 and
+The tuning bank steps 85.0 and 89.0 ppm at typical (tune bench, .ac),
+and every step lies within 2.6 percent of its corner's mean. Against the
+same core without the bank (negres bench, signoff sim of commit a93861f),
+its equivalent capacitance across the pins is 15 fF at code 0 and 49 fF
+(low range) and 51 fF (high range) at code 7 at typical (tune bench, signoff
+sim of commit 03527b6, taken from the pull as a pure capacitance across C0).
+In large signal the range is 0.82 and 0.85 of the .ac range. The supply
+current at 2 f0 is 0.084 and 0.082 mA at codes 0 and 7 in the low range and
+0.134 and 0.129 mA in the high range (tune_steady bench), so the bank adds
+no 2 f0 current of its own. At the four crossings outside CI the tune rows
+hold (design review, section 5). The duty cycle moves with the code at
+slow_cold_low_rc in the low range, 51.1 % at code 0 and 56.8 % at code 7
+(signoff sim of commit 0bb5e6a), so codes above 5 leave the duty window
+there; the item is open (section 5).
+
+The model predicts a differential swing of 1,400 and 1,662 mVpp at typical
+against the transistors' 1,394 and 1,663 mVpp. Its loaded Q is 272 and 245
+and its loss resistance 784 and 707 ohm, well below the plan's 600 and
 1.5 kohm, because the pair's own output nodes load the resonator (design
 review, section 6).
 
-The same run gives, at typical, a negative resistance of 5.17 ohm in the low
-range and 8.14 ohm in the high range at 1.920 GHz, with Gside 6.40 and
+The same run gives, at typical, a negative resistance of 4.86 ohm in the low
+range and 7.65 ohm in the high range at 1.919 GHz, with Gside 6.40 and
 9.16 mS and a coupling lead of 13.4 and 13.1 deg. VDDI settles at 0.941 V in
 the low range and 1.059 V in the high range, above the 1.03 V that the plan
-budgeted, and moves 13.1 mV and 32.4 mV over the pushing sweep (budget
-30 mV), which still leaves 10.7 and 1.7 ppm of pushing. The regulator loop's
-phase margin at typical is 72.4 and 66.0 deg at 1.08 and 1.32 V in the low
-range, and 128.7 and 67.7 deg in the high range, where the pass device is
-near dropout at 1.08 V. The reference's own loop keeps 6.7 dB or more of
-small-gain margin at every corner.
+budgeted, and moves 13.1 mV and 32.5 mV over the pushing sweep (budget
+30 mV), which still leaves 16.0 and 7.2 ppm of pushing. The regulator loop's
+phase margin at typical is 72.3 and 65.8 deg at 1.08 and 1.32 V in the low
+range, and 128.7 and 67.5 deg in the high range, where the pass device is
+near dropout at 1.08 V. The buffer's first stage keeps 63.2 deg at
+fast_hot_high_rc, up from 48.5 deg (failure log, entry 24). The reference's
+own loop keeps 6.6 dB or more of small-gain margin at every corner.
 
-Neither output reaches a rail. At every corner the peaks stay 115 to 192 mV
-below VDDI and 66 to 117 mV above VSS; the margin to VSS is smallest at
-fast_cold_high_rc in the high range (66 mV), where the pair comes closest to
+Neither output reaches a rail. At every corner the peaks stay 128 to 199 mV
+below VDDI and 63 to 117 mV above VSS; the margin to VSS is smallest at
+fast_cold_high_rc in the high range (63 mV), where the pair comes closest to
 the voltage-limited mode.
 
-The whole CI run, installation included, took 31 minutes (1,862 s) on 8
-cores, past the aim of 30 minutes; the CI runs of commits be24567 and
-5c470ab, the same design, took 29 and 40 minutes (1,762 and 2,387 s) and gave
-the same verdicts and figures, except model_pull in the high range, 0.93
-percent after the fix of failure 19. With eight runs at a time, a steady run of
-200 ns on the extracted core took 197 to 250 s (median 210 s), over its
-budget of 120 s, a rest run of 400 ns 289 to 348 s, a push run 395 to 398 s,
-and a model run, which holds one steady run, 236 to 242 s against its budget
-of 200 s (times from the run folders' file dates).
+The whole CI run, installation included, took 38 minutes (2,286 s) on 8
+cores, past the aim of 30 minutes. Steady runs now end once their swing has
+settled (150 ns at typical, 250 ns at fast_hot_high_rc) and the rest run
+lasts 200 ns, but the core with the bank costs about a fifth more per
+simulated nanosecond, so a steady run took 192 to 415 s (median 216 s)
+against its budget of 120 s, a rest run 201 to 230 s, a push run 390 to
+398 s and a tune_steady run 409 to 413 s (times from the run folders' file
+dates, eight runs at a time).
 
 ## 3. Use
 
@@ -196,6 +220,7 @@ of this repository.
 
 What is not met or not built yet stands in signoff/pending, one row each
 with its reason, and `make test` prints it after the sign-off runs: the
-varactor tuning bank and the reference channel, which are later blocks of
-the specification, and the CI run's time, 29 to 40 minutes in the last three CI runs against its
-aim of 30, with the steady run over its budget.
+reference channel, a later block of the specification; the CI run's time,
+38 minutes against its aim of 30; the duty cycle at codes above 5 at
+slow_cold_low_rc; and a comment on the buffer's input swing that a driven
+run did not confirm.

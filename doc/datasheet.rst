@@ -258,6 +258,43 @@ rows tune_range_steady, tune_pull_code0 and tune_pull_code7 therefore come
 from steady runs at codes 0 and 7 at typical, which also give the supply
 current at 2 f0 at both codes.
 
+The next table gives the bank's main figures at typical. They come from the
+|run| (|source|), except the equivalent capacitance, which compares the tune
+bench of signoff sim of commit 03527b6 with the negres bench of the same
+core without the bank (signoff sim of commit a93861f) and takes each pull as
+a pure capacitance across C0.
+
+.. list-table:: Tuning bank at typical
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - Low range
+     - High range
+   * - Mean step, .ac
+     - 85.0 ppm
+     - 89.0 ppm
+   * - Range from code 0 to code 7, .ac
+     - 595 ppm
+     - 623 ppm
+   * - Range from code 0 to code 7, steady runs
+     - 488 ppm
+     - 530 ppm
+   * - Equivalent capacitance of the bank at code 0 and code 7
+     - 15 fF and 49 fF
+     - 15 fF and 51 fF
+   * - Supply current at 2 f0 at code 0 and code 7
+     - 0.084 mA and 0.082 mA
+     - 0.134 mA and 0.129 mA
+
+At slow_cold_low_rc in the low range the duty cycle of the clocks follows
+the code, from 51.1 percent at code 0 to 56.8 percent at code 7 (signoff sim
+of commit 0bb5e6a, extracted core), so codes above 5 leave the 45 to 55
+percent window at that corner. An on unit is only 0.1 to 0.2 V into
+inversion and its capacitance changes within each cycle of the large swing
+there. The duty rows hold at the default code, and this limit is an open
+item.
+
 .. figure:: tune_codes.png
    :alt: Small-signal pull against tune code at the five corners
 
@@ -349,8 +386,12 @@ sense resistors interleaved. The buffer is drawn once and placed twice in
 mirror, so both resonator pins see the same load. The bias block and the
 header are not drawn, and the resonator stays outside the core.
 
+The tuning bank is one row of fourteen varactors below the core-wide lines,
+the devices of both pins alternating so that every group's centroid lies at
+the middle of the row, with the three bit inverters at its end.
+
 The figures of the drawn core in the next table come from the CI sign-off
-run of commit 4fc131a of the core configuration, and the size is the
+run of commit 0bb5e6a of the core configuration, and the size is the
 bounding box of the cell that the same run drew.
 
 .. list-table:: Drawn core
@@ -360,21 +401,22 @@ bounding box of the cell that the same run drew.
    * - Item
      - Figure
    * - Size
-     - 203.0 by 75.8 um
+     - 203.0 by 82.8 um
    * - Area
-     - 15,393 um2
+     - 16,814 um2
    * - KLayout DRC
      - no violation
    * - netgen LVS
-     - 80 devices and 10 ports match
+     - 100 devices and 13 ports match
    * - Extracted wiring capacitance
-     - 301 fF
+     - 348 fF
 
 .. figure:: core_layout.png
    :alt: Drawn core cell
 
-   The drawn core cell, with the pair in the centre and one buffer on each
-   side, drawn by ``make layout-png`` from the layout of commit 4fc131a.
+   The drawn core cell, with the pair in the centre, one buffer on each
+   side and the tuning bank along the bottom, drawn by ``make layout-png``
+   from the layout of commit 0bb5e6a.
 
 9. Open items
 =============
@@ -388,13 +430,18 @@ No release is cut while one of them stands.
 
    * - Item
      - Reason
-   * - varactor bank
-     - The varactor tuning bank is a later block of the specification.
    * - reference channel
      - The matched reference channel for differential sensing is a later
        block of the specification.
    * - CI time
-     - The CI runs of commits 4fc131a, be24567 and 5c470ab took 31, 29 and
-       40 minutes on 8 cores against the aim of 30, because a steady run of the
-       extracted core took 197 to 250 s against its budget of 120 s with
-       eight runs at a time (CI run of commit 4fc131a).
+     - The CI run of commit 0bb5e6a took 38 minutes on 8 cores against the
+       aim of 30. Steady runs end once settled, but the core with the
+       tuning bank costs about a fifth more per simulated nanosecond, and a
+       steady run takes 192 to 415 s against its budget of 120 s.
+   * - duty cycle at high codes
+     - At slow_cold_low_rc in the low range the duty cycle reaches 56.8
+       percent at code 7, outside 45 to 55 percent (section 5).
+   * - buffer input comment
+     - A comment on the buffer's first stage gives a smaller pin swing for
+       full clock swing at slow_cold than a driven run found, and the two
+       set-ups were not compared.

@@ -244,8 +244,8 @@ def negres(folder):
 CODES = 8
 
 
-def tune_figures(freq, zloads):
-    """Range, steps and code-7 negative resistance from one load per code, code 0 first."""
+def code_points(freq, zloads):
+    """Pull and negative resistance at the oscillation point of each code, code 0 first."""
     if len(zloads) != CODES:
         raise MeasureError(f"{len(zloads)} codes, expected {CODES}")
     pulls = []
@@ -254,6 +254,12 @@ def tune_figures(freq, zloads):
         fosc, resistance, k, share = oscillation_point(freq, zload)
         pulls.append(pull_ppm(fosc))
         rneg.append(resistance)
+    return pulls, rneg
+
+
+def tune_figures(freq, zloads):
+    """Range, steps and code-7 negative resistance from one load per code, code 0 first."""
+    pulls, rneg = code_points(freq, zloads)
     steps = -np.diff(pulls)
     span = pulls[0] - pulls[-1]
     if span <= 0.0:
@@ -270,11 +276,15 @@ def tune_figures(freq, zloads):
     }
 
 
-def tune(folder):
+def tune_loads(folder):
+    """Frequency and the load of each code from a tune run."""
     names = [f"z{code}_{part}" for code in range(CODES) for part in ("re", "im")]
     table = read_table(os.path.join(folder, "tune.dat"), names)
-    zloads = [table[f"z{code}_re"] + 1j * table[f"z{code}_im"] for code in range(CODES)]
-    return tune_figures(table["scale"], zloads)
+    return table["scale"], [table[f"z{code}_re"] + 1j * table[f"z{code}_im"] for code in range(CODES)]
+
+
+def tune(folder):
+    return tune_figures(*tune_loads(folder))
 
 
 SETTLE_TOLERANCE = 0.01

@@ -632,13 +632,8 @@ def tune_pulls(run, corners):
     for corner in corners:
         for level in RANGE_NAMES:
             folder = run_folder(run, "tune", corner["name"], (("range_high", level),))
-            names = [f"z{code}_{part}" for code in range(measure.CODES) for part in ("re", "im")]
             try:
-                table = measure.read_table(os.path.join(folder, "tune.dat"), names)
-                pulls[corner["name"], level] = [
-                    measure.pull_ppm(measure.oscillation_point(
-                        table["scale"], table[f"z{code}_re"] + 1j * table[f"z{code}_im"])[0])
-                    for code in range(measure.CODES)]
+                pulls[corner["name"], level] = measure.code_points(*measure.tune_loads(folder))[0]
             except measure.MeasureError as error:
                 raise DatasheetError(f"{folder}: {error}") from None
     return pulls

@@ -50,85 +50,50 @@ let tstop = most*span
 * where it failed.
 
 * ---------------------------------------------------------------------------
-* low supply
+* one run at each end of the supply range
 * ---------------------------------------------------------------------------
-alterparam supply = 1.08
-reset
-let windows = 3
-let next    = windows*span
-stop when time > $&next
-tran 2p $&tstop 0 2p
-set run = $curplot
-
-while windows lt most
-  delete all
-  let count = length(time)
-  let tend  = time[count - 1]
-  let vd    = v(res_p) - v(res_n)
-  let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
-  let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-  let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
-  let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
-  if abs(swing_late - swing_early) le 0.01*swing_late
-    break
-  end
-  let windows = windows + 1
+set sides = ( low high )
+let index = 0
+foreach level 1.08 1.32
+  alterparam supply = $level
+  reset
+  let windows = 3
   let next    = windows*span
   stop when time > $&next
-  resume
-end
+  tran 2p $&tstop 0 2p
+  set run = $curplot
 
-let count = length(time)
-let tend  = time[count - 1]
-let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-let last  = count - 1
+  while windows lt most
+    delete all
+    let count = length(time)
+    let tend  = time[count - 1]
+    let vd    = v(res_p) - v(res_n)
+    let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
+    let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+    let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
+    let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
+    if abs(swing_late - swing_early) le 0.01*swing_late
+      break
+    end
+    let windows = windows + 1
+    let next    = windows*span
+    stop when time > $&next
+    resume
+  end
 
-setplot new
-let time = {$run}.time[{$run}.first, {$run}.last]
-let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
-let vddi = {$run}.v(xdut.vddi)[{$run}.first, {$run}.last]
-setscale time
-wrdata push_low.dat vd vddi
-
-* ---------------------------------------------------------------------------
-* high supply
-* ---------------------------------------------------------------------------
-alterparam supply = 1.32
-reset
-let windows = 3
-let next    = windows*span
-stop when time > $&next
-tran 2p $&tstop 0 2p
-set run = $curplot
-
-while windows lt most
-  delete all
   let count = length(time)
   let tend  = time[count - 1]
-  let vd    = v(res_p) - v(res_n)
-  let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
-  let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-  let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
-  let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
-  if abs(swing_late - swing_early) le 0.01*swing_late
-    break
-  end
-  let windows = windows + 1
-  let next    = windows*span
-  stop when time > $&next
-  resume
+  let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+  let last  = count - 1
+
+  setplot new
+  let time = {$run}.time[{$run}.first, {$run}.last]
+  let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
+  let vddi = {$run}.v(xdut.vddi)[{$run}.first, {$run}.last]
+  setscale time
+  let index = index + 1
+  set side = $sides[$&index]
+  wrdata push_{$side}.dat vd vddi
 end
-
-let count = length(time)
-let tend  = time[count - 1]
-let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-let last  = count - 1
-
-setplot new
-let time = {$run}.time[{$run}.first, {$run}.last]
-let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
-let vddi = {$run}.v(xdut.vddi)[{$run}.first, {$run}.last]
-setscale time
-wrdata push_high.dat vd vddi
 .endc
 .end

@@ -48,86 +48,46 @@ let tstop = most*span
 * where it failed.
 
 * ---------------------------------------------------------------------------
-* code 0, lightest load
+* code 0, the lightest load, then code 7, the heaviest
 * ---------------------------------------------------------------------------
-alterparam code = 0
-reset
-let windows = 3
-let next    = windows*span
-stop when time > $&next
-tran 2p $&tstop 0 2p
-set run = $curplot
-
-while windows lt most
-  delete all
-  let count = length(time)
-  let tend  = time[count - 1]
-  let vd    = v(res_p) - v(res_n)
-  let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
-  let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-  let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
-  let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
-  if abs(swing_late - swing_early) le 0.01*swing_late
-    break
-  end
-  let windows = windows + 1
+foreach setting 0 7
+  alterparam code = $setting
+  reset
+  let windows = 3
   let next    = windows*span
   stop when time > $&next
-  resume
-end
+  tran 2p $&tstop 0 2p
+  set run = $curplot
 
-let count = length(time)
-let tend  = time[count - 1]
-let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-let last  = count - 1
+  while windows lt most
+    delete all
+    let count = length(time)
+    let tend  = time[count - 1]
+    let vd    = v(res_p) - v(res_n)
+    let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
+    let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+    let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
+    let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
+    if abs(swing_late - swing_early) le 0.01*swing_late
+      break
+    end
+    let windows = windows + 1
+    let next    = windows*span
+    stop when time > $&next
+    resume
+  end
 
-setplot new
-let time = {$run}.time[{$run}.first, {$run}.last]
-let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
-let idd  = -{$run}.i(vdd)[{$run}.first, {$run}.last]
-setscale time
-wrdata tune_code0.dat vd idd
-
-* ---------------------------------------------------------------------------
-* code 7, heaviest load
-* ---------------------------------------------------------------------------
-alterparam code = 7
-reset
-let windows = 3
-let next    = windows*span
-stop when time > $&next
-tran 2p $&tstop 0 2p
-set run = $curplot
-
-while windows lt most
-  delete all
   let count = length(time)
   let tend  = time[count - 1]
-  let vd    = v(res_p) - v(res_n)
-  let late  = count - floor(count*mean(time ge (tend - span)) + 0.5)
-  let early = count - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-  let swing_early = vecmax(vd[early, late - 1]) - vecmin(vd[early, late - 1])
-  let swing_late  = vecmax(vd[late, count - 1]) - vecmin(vd[late, count - 1])
-  if abs(swing_late - swing_early) le 0.01*swing_late
-    break
-  end
-  let windows = windows + 1
-  let next    = windows*span
-  stop when time > $&next
-  resume
+  let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
+  let last  = count - 1
+
+  setplot new
+  let time = {$run}.time[{$run}.first, {$run}.last]
+  let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
+  let idd  = -{$run}.i(vdd)[{$run}.first, {$run}.last]
+  setscale time
+  wrdata tune_code{$setting}.dat vd idd
 end
-
-let count = length(time)
-let tend  = time[count - 1]
-let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
-let last  = count - 1
-
-setplot new
-let time = {$run}.time[{$run}.first, {$run}.last]
-let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
-let idd  = -{$run}.i(vdd)[{$run}.first, {$run}.last]
-setscale time
-wrdata tune_code7.dat vd idd
-
 .endc
 .end

@@ -20,6 +20,7 @@ xmp_pdo   pd_sw   pd_b  vdd  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
 xmp_sw    mid_i  pd_sw  vdd    vdd  sg13_lv_pmos  w=300u  l=0.13u  ng=75  $ with the pass device, 13 mV in dropout at slow_cold_low_rc
 xmp_pass  vddi   gate   mid_i  vdd  sg13_lv_pmos  w=152u  l=0.13u  ng=38  $ small gate, so the error amplifier slews it within the start time
 xcd_i     vddi   vss   cap_cmim  w=30u  l=30u  $ 1.4 pF
+xcd_vdd   vdd    vss   cap_cmim  w=50u  l=50u  $ 3.8 pF: keeps the 2 f0 supply current off the shared bond wires
 
 * ---------------------------------------------------------------------------
 * replica of one pair inverter, 1/20 scale

@@ -499,6 +499,56 @@ def start(folder):
     }
 
 
+# ---------------------------------------------------------------------------
+# two channels
+# ---------------------------------------------------------------------------
+F0 = FS * 1.022      # near the pull of every corner
+CHANNELS = ("s", "r")
+
+
+def supply(folder):
+    """Ripple between each channel's VDDI and VSS from the other channel's supply current."""
+    names = [f"{net}_{part}" for net in CHANNELS + ("rail", "source") for part in ("re", "im")]
+    table = read_table(os.path.join(folder, "supply.dat"), names)
+    freq = table["scale"]
+    if not (freq[0] < F0 and 2.0 * F0 < freq[-1]):
+        raise MeasureError("the sweep does not hold f0 and 2 f0")
+    source = table["source_re"] + 1j * table["source_im"]
+    if np.any(np.abs(source) == 0.0):
+        raise MeasureError("no source current")
+    figures = {}
+    for harmonic, name in ((1, "f0"), (2, "2f0")):
+        at = harmonic * F0
+        ripple = max(np.interp(at, freq, np.abs(table[f"{net}_re"] + 1j * table[f"{net}_im"])) for net in CHANNELS)
+        current = np.interp(at, freq, np.abs(source))
+        rail = np.interp(at, freq, np.abs(table["rail_re"] + 1j * table["rail_im"]))
+        figures[f"transfer_{name}_ohm"] = ripple / current
+        figures[f"rail_{name}_ohm"] = rail / current
+        if harmonic == 2:
+            figures["ripple_2f0_mv"] = 1e3 * ripple
+    return figures
+
+
+def channel_pulls(path):
+    """Small-signal pull of each channel from one offset run."""
+    table = read_table(path, [f"z{channel}_{part}" for channel in CHANNELS for part in ("re", "im")])
+    freq = table["scale"]
+    return [pull_ppm(oscillation_point(freq, table[f"z{channel}_re"] + 1j * table[f"z{channel}_im"])[0])
+            for channel in CHANNELS]
+
+
+def offset(folder):
+    """Offset of the reference channel from the sensing channel, same code and one step apart."""
+    same_s, same_r = channel_pulls(os.path.join(folder, "offset_code4.dat"))
+    step_s, step_r = channel_pulls(os.path.join(folder, "offset_code3.dat"))
+    return {
+        "same_ppm": abs(same_r - same_s),
+        "same_signed_ppm": same_r - same_s,
+        "step_ppm": step_r - step_s,
+        "pull_s_ppm": same_s,
+    }
+
+
 LOOPS = {
     "cm": "pm_cm_deg",
     "stage1": "pm_buffer1_deg",
@@ -542,6 +592,8 @@ BENCHES = {
     "tune_steady": tune_steady,
     "rest": rest,
     "start": start,
+    "supply": supply,
+    "offset": offset,
 }
 
 

@@ -33,8 +33,11 @@ cl_sn   clk_sn die_vss 50f
 cl_rp   clk_rp die_vss 50f
 cl_rn   clk_rn die_vss 50f
 
-* the other channel's supply current
-iother  die_vdd die_vss dc 0 ac 1
+* The other channel's supply current at 2 f0 is at most 0.196 mA, at
+* slow_cold_low_rc in the high range (CI run of commit 83640a9), so 0.2 mA
+* stands for it at every corner.
+iother  die_vdd source dc 0 ac 0.2m
+vsource source  die_vss 0
 
 .control
 set num_threads=1
@@ -47,6 +50,8 @@ let r_re = real(v(xdut.vddi_r) - v(die_vss))
 let r_im = imag(v(xdut.vddi_r) - v(die_vss))
 let rail_re = real(v(die_vdd) - v(die_vss))
 let rail_im = imag(v(die_vdd) - v(die_vss))
-wrdata supply.dat s_re s_im r_re r_im rail_re rail_im
+let source_re = real(i(vsource))
+let source_im = imag(i(vsource))
+wrdata supply.dat s_re s_im r_re r_im rail_re rail_im source_re source_im
 .endc
 .end

@@ -1037,11 +1037,8 @@ def build_tune_bank(draw, sizes, top, feeds, vddi, vss_y):
 # ---------------------------------------------------------------------------
 # Core
 # ---------------------------------------------------------------------------
-def main():
-    sizes = read_sizes(SCHEMATICS)
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+def build_core(layout, sizes):
+    # returns the cell and its port and probe labels as {name: (level, point)}
     buffer, pins, rows = build_buffer(layout, sizes)
     top = layout.create_cell("daubar_core")
     draw = Canvas(layout, top)
@@ -1082,6 +1079,7 @@ def main():
     draw.wire(2, pin_p["vddb"].x, BAND_VDDB, pin_n["vddb"].x, BAND_VDDB)
 
     # port and probe labels
+    labels = {}
     for name, level, point in (
             ("res_p", 3, pya.DPoint(pair["ends"]["p"]["res"], pin_p["in"].y)),
             ("res_n", 3, pya.DPoint(pair["ends"]["n"]["res"], pin_n["in"].y)),
@@ -1095,14 +1093,31 @@ def main():
             ("g_n", 2, pya.DPoint(0, pair["track"]["g_n"])),
             ("vm", 4, pya.DPoint(pair["x_bar"], pair["line"]["vm"]))):
         draw.label(level, name, point.x, point.y)
+        labels[name] = (level, point)
     for name, point in tune["tune"].items():
         draw.label(2, name, point.x, point.y)
+        labels[name] = (2, point)
     for name, pin in (("clk_p", pin_p["out"]), ("clk_n", pin_n["out"])):
         draw.box("Metal2", pin.x - 0.15, pin.y - 0.15, pin.x + 0.15, pin.y + 0.15)
         draw.label(2, name, pin.x, pin.y)
+        labels[name] = (2, pin)
+    return top, labels
 
+
+def new_layout():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def main():
+    layout = new_layout()
+    build_core(layout, read_sizes(SCHEMATICS))
     os.makedirs(os.path.dirname(GDS_OUT), exist_ok=True)
     layout.write(GDS_OUT)
 
 
-main()
+# KLayout runs a script given with -r as __main__; an import draws nothing.
+if __name__ == "__main__":
+    main()

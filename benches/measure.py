@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -531,6 +532,135 @@ def loops(folder):
     return figures
 
 
+# ---------------------------------------------------------------------------
+# coupling between the channels
+# ---------------------------------------------------------------------------
+CHANNELS         = {"s": "vs", "r": "vr"}
+BEAT_PERIODS     = 2
+BEAT_HARMONICS   = (1, 2)
+DRIFT_ORDER      = 3
+CROSSINGS_A_TERM = 3
+
+
+class BeatFit(NamedTuple):
+    times: np.ndarray        # rising crossings over the last two beat periods, s
+    residuals: np.ndarray    # crossing times less the fitted cubic, s
+    beat_terms: np.ndarray   # fitted terms at the beat and twice the beat, s
+    amplitudes: tuple        # timing amplitude at each harmonic of the beat, s
+
+
+def beat_fit(time, value, beat):
+    """Timing residuals of the rising crossings over the last two beat periods, and their beat terms."""
+    start = time[-1] - BEAT_PERIODS / beat
+    if start < time[0]:
+        raise MeasureError(f"two beat periods of {1e9 * BEAT_PERIODS / beat:.1f} ns start before the record, "
+                           f"which holds {1e9 * (time[-1] - time[0]):.1f} ns")
+    rising = crossings(time, value)
+    times = rising[rising >= start]
+    terms = DRIFT_ORDER + 1 + 2 * len(BEAT_HARMONICS)
+    if len(times) < CROSSINGS_A_TERM * terms:
+        raise MeasureError(f"{len(times)} rising crossings in two beat periods, too few to fit {terms} terms")
+
+    # periods in order
+    periods = np.diff(times)
+    typical = np.median(periods)
+    if np.any(periods < 0.5 * typical) or np.any(periods > 1.5 * typical):
+        raise MeasureError("rising crossings skip or repeat a period")
+    if 2 * max(BEAT_HARMONICS) * beat > 1.0 / typical:
+        raise MeasureError(f"beat of {beat / 1e6:.1f} MHz too fast for the crossings to resolve its harmonics")
+
+    # The cubic in the crossing number takes the slow drift of the pull while
+    # the amplitude settles. The number runs from -1 to 1, which keeps the
+    # matrix well conditioned and spans the same cubics as k itself.
+    count = np.linspace(-1.0, 1.0, len(times))
+    drift = [count ** n for n in range(DRIFT_ORDER + 1)]
+
+    # The terms at twice the beat take the supply's 2 f0 ripple, which the
+    # switching pair mixes down as an injection-locked divider does.
+    phase = 2 * math.pi * beat * times
+    harmonics = [wave(n * phase) for n in BEAT_HARMONICS for wave in (np.cos, np.sin)]
+    matrix = np.column_stack(drift + harmonics)
+
+    # least squares
+    solution, _, rank, _ = np.linalg.lstsq(matrix, times, rcond=None)
+    if rank < terms or not np.all(np.isfinite(solution)):
+        raise MeasureError(f"beat fit singular, rank {rank} of {terms}")
+    split = DRIFT_ORDER + 1
+    residuals = times - matrix[:, :split] @ solution[:split]
+    beat_terms = matrix[:, split:] @ solution[split:]
+    pairs = solution[split:].reshape(len(BEAT_HARMONICS), 2)
+    amplitudes = tuple(math.hypot(cosine, sine) for cosine, sine in pairs)
+    return BeatFit(times, residuals, beat_terms, amplitudes)
+
+
+def lock_range_ppm(freq, beat, amplitudes):
+    """One-sided lock range from the timing amplitude at each harmonic of the beat.
+
+    Each amplitude A_n gives a phase deviation beta_n = 2 pi f A_n, whose
+    peak frequency deviation is beta_n n fb, and the harmonics add. Far from
+    lock this is Adler's K = beta offset for the beat term alone."""
+    deviation = sum(2 * math.pi * freq * amplitude * n * beat for n, amplitude in zip(BEAT_HARMONICS, amplitudes))
+    return deviation / freq * 1e6
+
+
+def coupling_channels(table):
+    """Beat, and each channel's mean frequency, beat fit and lock range in ppm, of one coupling run."""
+    time = table["scale"]
+    freqs = {channel: frequency(time, table[column]) for channel, column in CHANNELS.items()}
+    beat = abs(freqs["s"] - freqs["r"])
+    if beat == 0.0:
+        raise MeasureError("both channels at one frequency, no beat")
+
+    fits = {}
+    locks = {}
+    for channel, column in CHANNELS.items():
+        try:
+            fits[channel] = beat_fit(time, table[column], beat)
+        except MeasureError as error:
+            raise MeasureError(f"channel {channel.upper()}: {error}") from None
+        locks[channel] = lock_range_ppm(freqs[channel], beat, fits[channel].amplitudes)
+        if not locks[channel] > 0.0 or not math.isfinite(locks[channel]):
+            raise MeasureError(f"channel {channel.upper()}: lock range reads {locks[channel]:.3g} ppm")
+    return beat, freqs, fits, locks
+
+
+def coupling_run(folder, wire):
+    path = os.path.join(folder, f"coupling_wire{wire}.dat")
+    table = read_table(path, list(CHANNELS.values()))
+    try:
+        return coupling_channels(table)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def coupling_trace(folder, wire, channel):
+    """Crossing times, timing residuals and fitted beat terms of one channel of one coupling run."""
+    _, _, fits, _ = coupling_run(folder, wire)
+    fit = fits[channel]
+    return fit.times, fit.residuals, fit.beat_terms
+
+
+def coupling(folder):
+    beat, freqs, fits, locks = coupling_run(folder, 1)
+    floor = sum(coupling_run(folder, 0)[3].values())
+    lock = locks["s"] + locks["r"]
+    figures = {
+        "k_s_ppm":         locks["s"],
+        "k_r_ppm":         locks["r"],
+        "lock_range_ppm":  lock,
+        "floor_ppm":       floor,
+        "floor_margin_db": 20.0 * math.log10(lock / floor),
+        "beat_mhz":        beat / 1e6,
+        "offset_ppm":      (freqs["r"] / freqs["s"] - 1.0) * 1e6,
+        "pull_s_ppm":      pull_ppm(freqs["s"]),
+        "pull_r_ppm":      pull_ppm(freqs["r"]),
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} reads {value}")
+    return figures
+
+
 BENCHES = {
     "negres": negres,
     "tune": tune,
@@ -542,6 +672,7 @@ BENCHES = {
     "tune_steady": tune_steady,
     "rest": rest,
     "start": start,
+    "coupling": coupling,
 }
 
 

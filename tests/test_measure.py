@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -690,4 +691,207 @@ def test_tune_from_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
     lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "x-", 1)
     (tmp_path / "tune_code7.dat").write_text("\n".join(lines) + "\n")
     code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 1 and printed == {}
+
+
+# ---------------------------------------------------------------------------
+# coupling bench
+# ---------------------------------------------------------------------------
+COUPLING_START = 100e-9
+COUPLING_STOP  = 320e-9
+OFFSET         = 5000e-6
+
+
+def pulled_channel(time, freq, beat, terms=(), drift=None):
+    """Sine at freq whose phase swings at harmonics of the beat, each term (lock range in ppm, harmonic, phase)."""
+    phase = 2 * math.pi * freq * time
+    for lock_ppm, harmonic, start in terms:
+        beta = lock_ppm * 1e-6 * freq / (harmonic * beat)
+        phase = phase + beta * np.sin(2 * math.pi * harmonic * beat * time + start)
+    if drift is not None:
+        phase = phase + drift(time, freq)
+    return 0.8 * np.sin(phase)
+
+
+def coupling_table(terms_s=(), terms_r=(), offset=OFFSET, start=COUPLING_START, drift=None):
+    time = uneven_time(COUPLING_STOP, start=start)
+    freq_r = F_TEST * (1 + offset)
+    beat = freq_r - F_TEST
+    return {
+        "scale": time,
+        "vs": pulled_channel(time, F_TEST, beat, terms_s, drift),
+        "vr": pulled_channel(time, freq_r, beat, terms_r),
+    }
+
+
+def adler_table(lock_s, lock_r, offset=OFFSET):
+    """Both channels pulled by each other as Adler's equation has it, far from lock."""
+    time = uneven_time(COUPLING_STOP, start=COUPLING_START)
+    omega_s = 2 * math.pi * F_TEST
+    omega_r = omega_s * (1 + offset)
+    pull_s = 1e-6 * lock_s * omega_s
+    pull_r = 1e-6 * lock_r * omega_s
+    lock = pull_s + pull_r
+    detuning = omega_r - omega_s
+    beat = math.sqrt(detuning ** 2 - lock ** 2)
+
+    # psi' = detuning - lock sin(psi) in closed form, and the integral of
+    # sin(psi) that each channel's phase takes from it
+    half = beat * time / 2
+    psi = np.unwrap(2 * np.arctan2(lock * np.cos(half) + beat * np.sin(half), detuning * np.cos(half)))
+    swing = detuning * time - psi
+    return {
+        "scale": time,
+        "vs": 0.8 * np.sin(omega_s * time + pull_s / lock * swing),
+        "vr": 0.8 * np.sin(omega_r * time - pull_r / lock * swing),
+    }
+
+
+def test_lock_range_of_one_term_is_beta_times_offset():
+    beat = OFFSET * F_TEST
+    beta = 4e-3
+    timing = beta / (2 * math.pi * F_TEST)
+    assert measure.lock_range_ppm(F_TEST, beat, (timing, 0.0)) == pytest.approx(1e6 * beta * OFFSET, rel=1e-12)
+    assert measure.lock_range_ppm(F_TEST, beat, (0.0, timing)) == pytest.approx(2e6 * beta * OFFSET, rel=1e-12)
+
+
+@pytest.mark.parametrize("harmonic", [1, 2])
+def test_coupling_known_phase_modulation(harmonic):
+    beat, freqs, fits, locks = measure.coupling_channels(coupling_table([(20.0, harmonic, 0.4)]))
+    assert beat == pytest.approx(OFFSET * F_TEST, rel=1e-3)
+    assert freqs["s"] == pytest.approx(F_TEST, rel=1e-6)
+    assert locks["s"] == pytest.approx(20.0, rel=0.02)
+    assert locks["r"] < 0.01
+    beta = 20e-6 * F_TEST / (harmonic * beat)
+    amplitudes = fits["s"].amplitudes
+    assert amplitudes[harmonic - 1] == pytest.approx(beta / (2 * math.pi * F_TEST), rel=0.02)
+    assert amplitudes[2 - harmonic] < 0.01 * amplitudes[harmonic - 1]
+
+
+def test_coupling_adds_the_beat_and_twice_the_beat():
+    _, _, _, locks = measure.coupling_channels(coupling_table([(12.0, 1, 0.4), (8.0, 2, 2.5)]))
+    assert locks["s"] == pytest.approx(20.0, rel=0.02)
+
+
+@pytest.mark.parametrize("offset", [OFFSET, 0.05])
+@pytest.mark.parametrize("pair", [(30.0, 8.0), (8.0, 30.0)])
+def test_coupling_gives_each_channel_its_own_lock_range(pair, offset):
+    table = coupling_table([(pair[0], 1, 0.4)], [(pair[1], 1, 2.1)], offset=offset)
+    _, freqs, _, locks = measure.coupling_channels(table)
+    assert freqs["r"] / freqs["s"] == pytest.approx(1 + offset, abs=3e-6)
+    assert locks["s"] == pytest.approx(pair[0], rel=0.01)
+    assert locks["r"] == pytest.approx(pair[1], rel=0.01)
+
+
+@pytest.mark.parametrize("pair", [(20.0, 5.0), (5.0, 20.0)])
+def test_coupling_reads_adler_lock_ranges(pair):
+    _, _, _, locks = measure.coupling_channels(adler_table(*pair))
+    assert locks["s"] == pytest.approx(pair[0], rel=0.01)
+    assert locks["r"] == pytest.approx(pair[1], rel=0.01)
+
+
+def exponential_drift(time, freq):
+    """Pull settling by 100 ppm with a 200 ns time constant from the start of the record."""
+    tau = 200e-9
+    return 2 * math.pi * freq * 100e-6 * tau * (1 - np.exp(-(time - COUPLING_START) / tau))
+
+
+def quadratic_drift(time, freq):
+    """Pull rising as the square of time by 500 ppm over the record."""
+    span = COUPLING_STOP - COUPLING_START
+    return 2 * math.pi * freq * 500e-6 * span * ((time - COUPLING_START) / span) ** 3 / 3
+
+
+@pytest.mark.parametrize("drift", [exponential_drift, quadratic_drift])
+def test_coupling_slow_drift_reads_near_zero(drift):
+    _, _, _, still = measure.coupling_channels(coupling_table(drift=drift))
+    _, _, _, pulled = measure.coupling_channels(coupling_table([(20.0, 1, 0.4)], drift=drift))
+    assert still["s"] < 1.0
+    assert pulled["s"] == pytest.approx(20.0, rel=0.03)
+
+
+def test_coupling_of_a_locked_pair_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.coupling_channels(coupling_table(offset=0.0))
+
+
+def test_coupling_with_a_silent_channel_fails():
+    table = coupling_table()
+    table["vr"] = np.zeros_like(table["scale"])
+    with pytest.raises(measure.MeasureError):
+        measure.coupling_channels(table)
+
+
+def test_coupling_record_shorter_than_two_beat_periods_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.coupling_channels(coupling_table([(20.0, 1, 0.4)], start=140e-9))
+
+
+def write_coupling(folder, wire, table):
+    write_table(str(folder / f"coupling_wire{wire}.dat"), ["vs", "vr"], [table["scale"], table["vs"], table["vr"]])
+
+
+@pytest.fixture(scope="module")
+def coupling_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("coupling")
+    write_coupling(folder, 1, coupling_table([(24.0, 1, 0.4)], [(9.0, 1, 2.1)]))
+    write_coupling(folder, 0, coupling_table())
+    return folder
+
+
+def run_coupling(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = measure.main(["measure.py", "coupling"])
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    return code, printed
+
+
+def test_coupling_from_written_tables(coupling_folder, monkeypatch, capsys):
+    code, printed = run_coupling(coupling_folder, monkeypatch, capsys)
+    assert code == 0
+    assert printed["k_s_ppm"] == pytest.approx(24.0, rel=0.01)
+    assert printed["k_r_ppm"] == pytest.approx(9.0, rel=0.01)
+    assert printed["lock_range_ppm"] == pytest.approx(33.0, rel=0.01)
+    assert 0.0 < printed["floor_ppm"] < 0.01
+    expected_margin = 20 * math.log10(printed["lock_range_ppm"] / printed["floor_ppm"])
+    assert printed["floor_margin_db"] == pytest.approx(expected_margin, abs=1e-3)
+    assert printed["beat_mhz"] == pytest.approx(OFFSET * F_TEST / 1e6, rel=1e-3)
+    assert printed["offset_ppm"] == pytest.approx(1e6 * OFFSET, abs=3.0)
+    assert printed["pull_s_ppm"] == pytest.approx(measure.pull_ppm(F_TEST), abs=3.0)
+    assert printed["pull_r_ppm"] == pytest.approx(measure.pull_ppm(F_TEST * (1 + OFFSET)), abs=3.0)
+
+
+def test_coupling_trace_holds_the_fitted_beat(coupling_folder):
+    beat = OFFSET * F_TEST
+    for channel, lock in (("s", 24.0), ("r", 9.0)):
+        freq = F_TEST if channel == "s" else F_TEST * (1 + OFFSET)
+        times, residuals, beat_terms = measure.coupling_trace(str(coupling_folder), 1, channel)
+        timing = lock * 1e-6 / (2 * math.pi * beat)
+        assert times[0] >= COUPLING_STOP - 2 / beat - 1e-12
+        assert len(times) == pytest.approx(2 * freq / beat, abs=1)
+        assert np.abs(beat_terms).max() == pytest.approx(timing, rel=0.02)
+        assert np.abs(residuals - beat_terms).max() < 0.01 * timing
+    _, _, floor_terms = measure.coupling_trace(str(coupling_folder), 0, "s")
+    assert np.abs(floor_terms).max() < 1e-3 * 9e-6 / (2 * math.pi * beat)
+
+
+def test_coupling_without_the_floor_run_fails(coupling_folder, tmp_path, monkeypatch, capsys):
+    shutil.copy(coupling_folder / "coupling_wire1.dat", tmp_path)
+    code, printed = run_coupling(tmp_path, monkeypatch, capsys)
+    assert code == 1 and printed == {}
+
+
+def test_coupling_from_a_garbled_table_fails(coupling_folder, tmp_path, monkeypatch, capsys):
+    shutil.copy(coupling_folder / "coupling_wire1.dat", tmp_path)
+    lines = (coupling_folder / "coupling_wire0.dat").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "x-", 1)
+    (tmp_path / "coupling_wire0.dat").write_text("\n".join(lines) + "\n")
+    code, printed = run_coupling(tmp_path, monkeypatch, capsys)
+    assert code == 1 and printed == {}
+
+
+def test_coupling_from_a_short_record_fails(coupling_folder, tmp_path, monkeypatch, capsys):
+    write_coupling(tmp_path, 1, coupling_table([(24.0, 1, 0.4)], [(9.0, 1, 2.1)], start=140e-9))
+    shutil.copy(coupling_folder / "coupling_wire0.dat", tmp_path)
+    code, printed = run_coupling(tmp_path, monkeypatch, capsys)
     assert code == 1 and printed == {}

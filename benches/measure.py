@@ -549,25 +549,32 @@ class BeatFit(NamedTuple):
     amplitudes: tuple        # timing amplitude at each harmonic of the beat, s
 
 
+def running_crossings(time, value):
+    """Rising crossings of a channel that runs without a break, one a period."""
+    rising = crossings(time, value)
+    if len(rising) < 3:
+        raise MeasureError("fewer than three rising crossings")
+    periods = np.diff(rising)
+    typical = np.median(periods)
+    if np.any(periods < 0.5 * typical) or np.any(periods > 1.5 * typical):
+        raise MeasureError("rising crossings skip or repeat a period")
+    return rising
+
+
 def beat_fit(time, value, beat):
     """Timing residuals of the rising crossings over the last two beat periods, and their beat terms."""
     start = time[-1] - BEAT_PERIODS / beat
     if start < time[0]:
         raise MeasureError(f"two beat periods of {1e9 * BEAT_PERIODS / beat:.1f} ns start before the record, "
                            f"which holds {1e9 * (time[-1] - time[0]):.1f} ns")
-    rising = crossings(time, value)
+
+    # A break anywhere in the record fails, not only one inside the window,
+    # because the mean frequencies that set the beat span the whole record.
+    rising = running_crossings(time, value)
     times = rising[rising >= start]
     terms = DRIFT_ORDER + 1 + 2 * len(BEAT_HARMONICS)
     if len(times) < CROSSINGS_A_TERM * terms:
         raise MeasureError(f"{len(times)} rising crossings in two beat periods, too few to fit {terms} terms")
-
-    # periods in order
-    periods = np.diff(times)
-    typical = np.median(periods)
-    if np.any(periods < 0.5 * typical) or np.any(periods > 1.5 * typical):
-        raise MeasureError("rising crossings skip or repeat a period")
-    if 2 * max(BEAT_HARMONICS) * beat > 1.0 / typical:
-        raise MeasureError(f"beat of {beat / 1e6:.1f} MHz too fast for the crossings to resolve its harmonics")
 
     # The cubic in the crossing number takes the slow drift of the pull while
     # the amplitude settles. The number runs from -1 to 1, which keeps the

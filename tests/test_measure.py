@@ -822,6 +822,20 @@ def test_coupling_with_a_silent_channel_fails():
         measure.coupling_channels(table)
 
 
+@pytest.mark.parametrize("column, start", [("vs", 250e-9), ("vr", 105e-9)])
+def test_coupling_with_a_channel_that_drops_cycles_fails(column, start):
+    table = coupling_table([(20.0, 1, 0.4)])
+    gap = (table["scale"] > start) & (table["scale"] < start + 3e-9)
+    table[column][gap] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.coupling_channels(table)
+
+
+def test_coupling_with_too_few_crossings_in_two_beat_periods_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.coupling_channels(coupling_table(offset=0.15))
+
+
 def test_coupling_record_shorter_than_two_beat_periods_fails():
     with pytest.raises(measure.MeasureError):
         measure.coupling_channels(coupling_table([(20.0, 1, 0.4)], start=140e-9))

@@ -909,3 +909,87 @@ def test_coupling_from_a_short_record_fails(coupling_folder, tmp_path, monkeypat
     shutil.copy(coupling_folder / "coupling_wire0.dat", tmp_path)
     code, printed = run_coupling(tmp_path, monkeypatch, capsys)
     assert code == 1 and printed == {}
+
+
+# ---------------------------------------------------------------------------
+# two channels
+# ---------------------------------------------------------------------------
+SUPPLY_NAMES = ["s_re", "s_im", "r_re", "r_im", "rail_re", "rail_im", "source_re", "source_im"]
+
+
+def write_supply(path, transfers, rail=5.0, current=0.2e-3, stop=4.0e9):
+    """An .ac table whose VDDI ripples are transfers (ohm, one per channel) times the source current."""
+    freq = np.linspace(1.7e9, stop, 401)
+    source = np.full_like(freq, current) * np.exp(0.4j)
+    columns = [freq]
+    for transfer in transfers + (rail,):
+        ripple = transfer * source * np.exp(-0.9j)
+        columns += [ripple.real, ripple.imag]
+    columns += [source.real, source.imag]
+    write_table(path, SUPPLY_NAMES, columns)
+
+
+@pytest.mark.parametrize("transfers", [(3.0, 1.0), (1.0, 3.0)])
+def test_supply_takes_the_worse_channel(tmp_path, transfers):
+    write_supply(str(tmp_path / "supply.dat"), transfers)
+    figures = measure.supply(str(tmp_path))
+    assert figures["transfer_2f0_ohm"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["transfer_f0_ohm"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["rail_2f0_ohm"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["ripple_2f0_mv"] == pytest.approx(0.6, rel=1e-9)
+
+
+def test_supply_sweep_short_of_2f0_fails(tmp_path):
+    write_supply(str(tmp_path / "supply.dat"), (1.0, 1.0), stop=3.5e9)
+    with pytest.raises(measure.MeasureError, match="2 f0"):
+        measure.supply(str(tmp_path))
+
+
+def test_supply_without_source_current_fails(tmp_path):
+    write_supply(str(tmp_path / "supply.dat"), (1.0, 1.0), current=0.0)
+    with pytest.raises(measure.MeasureError, match="source"):
+        measure.supply(str(tmp_path))
+
+
+def write_offset(path, loads):
+    """Each channel's load a pure capacitor, so its pull is FS sqrt(1 + CM/C)."""
+    freq = np.linspace(1.85e9, 1.96e9, 2201)
+    columns = [freq]
+    for load in loads:
+        zload = 0.5 + 1.0 / (1j * 2 * math.pi * freq * load)
+        columns += [zload.real, zload.imag]
+    write_table(path, ["zs_re", "zs_im", "zr_re", "zr_im"], columns)
+
+
+def capacitor_pull(load):
+    return (math.sqrt(1 + measure.CM / load) - 1.0) * 1e6
+
+
+@pytest.mark.parametrize("same", [(1.30e-12, 1.3001e-12), (1.3001e-12, 1.30e-12)])
+def test_offset_same_code_is_a_magnitude_and_step_is_signed(tmp_path, same):
+    write_offset(str(tmp_path / "offset_code4.dat"), same)
+    write_offset(str(tmp_path / "offset_code3.dat"), (1.30e-12, 1.32e-12))
+    figures = measure.offset(str(tmp_path))
+    expected = capacitor_pull(same[1]) - capacitor_pull(same[0])
+    assert figures["same_signed_ppm"] == pytest.approx(expected, rel=1e-3)
+    assert figures["same_ppm"] == pytest.approx(abs(expected), rel=1e-3)
+    # a larger load on R lowers its pull: the step reads negative here
+    step = capacitor_pull(1.32e-12) - capacitor_pull(1.30e-12)
+    assert figures["step_ppm"] == pytest.approx(step, rel=1e-3)
+    assert figures["step_ppm"] < 0
+    assert figures["pull_s_ppm"] == pytest.approx(capacitor_pull(same[0]), rel=1e-6)
+
+
+def test_offset_without_the_step_run_fails(tmp_path):
+    write_offset(str(tmp_path / "offset_code4.dat"), (1.3e-12, 1.3e-12))
+    with pytest.raises(measure.MeasureError, match="offset_code3.dat"):
+        measure.offset(str(tmp_path))
+
+
+def test_offset_with_a_garbled_line_fails(tmp_path):
+    write_offset(str(tmp_path / "offset_code4.dat"), (1.3e-12, 1.3e-12))
+    write_offset(str(tmp_path / "offset_code3.dat"), (1.3e-12, 1.3e-12))
+    with open(tmp_path / "offset_code3.dat", "a") as handle:
+        handle.write("1.9e9 nan? 0 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path))

@@ -38,11 +38,18 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, the open items are printed, and the target
-# fails if any configuration failed
+# Every configuration runs, all at once, so that the two-channel coupling
+# runs share the cores with the single channel's; each one's output is
+# kept in build/logs and printed in turn once all have ended. The open
+# items are printed, and the target fails if any configuration failed.
 signoff: setup layout
-	@status=0; for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; runs=""; \
+	for config in $(CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; cat $${run#*:}; \
 	done; \
 	echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	exit $$status

@@ -467,3 +467,21 @@ run side by side on the same machine. The 30 mismatch samples took 6,350 of
 the 14,000 CPU-seconds of the deck runs, the rest runs 2,180, the steady
 runs at codes 0 and 7 820 and the push runs 790. The item stands in the
 pending list with these figures.
+
+27. 2 f0 ripple over budget with the channels' supply shared
+=============================================================
+
+The first supply bench fed both channels through the package model (1.5 nH
+and 0.3 ohm in each of VDD and VSS) with no decoupling at the header's VDD.
+The transfer from the other channel's 2 f0 supply current to one channel's
+VDDI - VSS read 8.92 ohm at slow_cold_low_rc in the high range, which is
+1.78 mV for the 0.2 mA that stands for that current, over the 1.6 mV
+budget; at f0 it read 17.1 ohm, and the shared rail itself 14.5 ohm (supply
+bench, signoff sim of the working tree before commit 66b9244, extracted
+single cores). At the slow corners the pass device is fully on, so VDDI
+follows VDD. The trials before the design (about 19.3 ohm there) read the
+same cause. A MIM capacitor of 50 by 50 um (3.8 pF) from VDD to VSS in each
+channel's header keeps the 2 f0 current on the die: the transfer at 2 f0
+falls to 3.09 ohm at the same corner and range, 0.62 mV, the worst of every
+corner and range, with the extracted dual cell (supply bench, signoff sim of
+commit d89aaac). One VDD and one VSS pin serve both channels.

@@ -7,9 +7,10 @@
 * its zero crossings at the beat, which the post-processing fits over the
 * last two beat periods.
 *
-* The same deck runs a second time with the package shorted, so that the
-* supply couples nothing and only the shared time step and the fit remain.
-* That floor must read well below the coupling for the figure to stand.
+* With floor_run=1 the same deck runs a second time with the package
+* shorted, so that each channel's pins sit on an ideal supply and ground and
+* only the shared time step and the fit remain. That floor must read well
+* below the coupling for the figure to stand.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar_dual.spice
@@ -22,6 +23,8 @@
 .param code_r=3
 .param offset_ppm=5000
 .param wire=1
+.param floor_run=1
+.csparam with_floor={floor_run}
 .param i_start={10.4m + 1.95m*range_high}
 
 * supply, package and static pins
@@ -59,6 +62,9 @@ let tfrom = 100n
 * shared package, then the floor with the package shorted
 * ---------------------------------------------------------------------------
 foreach setting 1 0
+  if $setting < 1 - with_floor
+    break
+  end
   alterparam wire = $setting
   reset
   tran 2p $&tstop $&tfrom 2p

@@ -696,25 +696,34 @@ def coupling_trace(folder, wire, channel):
     return fit.times, fit.residuals, fit.beat_terms
 
 
-def coupling(folder):
-    beat, freqs, fits, locks = coupling_run(folder, 1)
-    floor = sum(coupling_run(folder, 0)[3].values())
-    lock = locks["s"] + locks["r"]
-    figures = {
-        "k_s_ppm":         locks["s"],
-        "k_r_ppm":         locks["r"],
-        "lock_range_ppm":  lock,
-        "floor_ppm":       floor,
-        "floor_margin_db": 20.0 * math.log10(lock / floor),
-        "beat_mhz":        beat / 1e6,
-        "offset_ppm":      (freqs["r"] / freqs["s"] - 1.0) * 1e6,
-        "pull_s_ppm":      pull_ppm(freqs["s"]),
-        "pull_r_ppm":      pull_ppm(freqs["r"]),
-    }
+def finite(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} reads {value}")
     return figures
+
+
+def pulling(folder):
+    """Lock range of the shared-package run alone."""
+    beat, freqs, _, locks = coupling_run(folder, 1)
+    return finite({
+        "k_s_ppm":        locks["s"],
+        "k_r_ppm":        locks["r"],
+        "lock_range_ppm": locks["s"] + locks["r"],
+        "beat_mhz":       beat / 1e6,
+        "offset_ppm":     (freqs["r"] / freqs["s"] - 1.0) * 1e6,
+        "pull_s_ppm":     pull_ppm(freqs["s"]),
+        "pull_r_ppm":     pull_ppm(freqs["r"]),
+    })
+
+
+def coupling(folder):
+    """Lock range of the shared-package run, and its margin over the floor run."""
+    figures = pulling(folder)
+    floor = sum(coupling_run(folder, 0)[3].values())
+    figures["floor_ppm"] = floor
+    figures["floor_margin_db"] = 20.0 * math.log10(figures["lock_range_ppm"] / floor)
+    return finite(figures)
 
 
 BENCHES = {
@@ -731,6 +740,7 @@ BENCHES = {
     "supply": supply,
     "offset": offset,
     "coupling": coupling,
+    "pulling": pulling,
 }
 
 

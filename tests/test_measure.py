@@ -853,9 +853,9 @@ def coupling_folder(tmp_path_factory):
     return folder
 
 
-def run_coupling(folder, monkeypatch, capsys):
+def run_coupling(folder, monkeypatch, capsys, bench="coupling"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = measure.main(["measure.py", "coupling"])
+    code = measure.main(["measure.py", bench])
     printed = {key: float(value) for key, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     return code, printed
 
@@ -873,6 +873,20 @@ def test_coupling_from_written_tables(coupling_folder, monkeypatch, capsys):
     assert printed["offset_ppm"] == pytest.approx(1e6 * OFFSET, abs=3.0)
     assert printed["pull_s_ppm"] == pytest.approx(measure.pull_ppm(F_TEST), abs=3.0)
     assert printed["pull_r_ppm"] == pytest.approx(measure.pull_ppm(F_TEST * (1 + OFFSET)), abs=3.0)
+
+
+def test_pulling_reads_the_shared_run_alone(coupling_folder, tmp_path, monkeypatch, capsys):
+    shutil.copy(coupling_folder / "coupling_wire1.dat", tmp_path)
+    code, printed = run_coupling(tmp_path, monkeypatch, capsys, bench="pulling")
+    assert code == 0
+    assert printed["lock_range_ppm"] == pytest.approx(33.0, rel=0.01)
+    assert "floor_ppm" not in printed and "floor_margin_db" not in printed
+
+
+def test_pulling_without_the_shared_run_fails(coupling_folder, tmp_path, monkeypatch, capsys):
+    shutil.copy(coupling_folder / "coupling_wire0.dat", tmp_path)
+    code, printed = run_coupling(tmp_path, monkeypatch, capsys, bench="pulling")
+    assert code == 1 and printed == {}
 
 
 def test_coupling_trace_holds_the_fitted_beat(coupling_folder):

@@ -70,11 +70,11 @@ layout-png: layout
 	tmp=$$(mktemp -d "$$PWD/build/klayout.XXXXXX"); \
 	TMPDIR=$$tmp $(KLAYOUT) -zz -r layout/png.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
-# datasheet plots and tables from the sign-off run in build/signoff/daubar,
-# named by RUN
+# datasheet plots and tables from the sign-off runs in build/signoff/daubar
+# and build/signoff/dual, named by RUN
 datasheet: plot-setup
 	@test -n "$(strip $(RUN))" || { echo 'make datasheet: name the run, e.g. RUN="CI sign-off run of commit abc1234"' >&2; exit 1; }
-	$(PYTHON) doc/datasheet.py build/signoff/daubar --run "$(RUN)"
+	$(PYTHON) doc/datasheet.py build/signoff/daubar --dual build/signoff/dual --run "$(RUN)"
 
 clean:
 	rm -rf build

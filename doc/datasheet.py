@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# datasheet.py   datasheet plots and figure tables from a sign-off run
+# datasheet.py   datasheet plots and figure tables from the sign-off runs
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -19,15 +19,20 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 CONFIG = os.path.join(ROOT, "signoff", "daubar.toml")
+DUAL_CONFIG = os.path.join(ROOT, "signoff", "dual.toml")
 DOC = os.path.join(ROOT, "doc")
 DEFAULT_RUN = os.path.relpath(os.path.join(ROOT, "build", "signoff", "daubar"))
+DEFAULT_DUAL = os.path.relpath(os.path.join(ROOT, "build", "signoff", "dual"))
 FIGURES_RST = "datasheet_figures.rst"
 MODEL_RST = "datasheet_model.rst"
+DUAL_RST = "datasheet_dual.rst"
 
 RANGE_NAMES = {0.0: "low", 1.0: "high"}
 DPI = 120
 PNG_KB = 100
 WAVEFORM_PERIODS = 4
+CHANNEL_NAMES = {"s": "sensing", "r": "reference"}
+SHARED_WIRE = 1
 
 
 class DatasheetError(Exception):
@@ -197,8 +202,8 @@ def read_reasons(run):
     return reasons
 
 
-def run_source(run, values):
-    """Short and long name of the run's netlists, from its netlists folder."""
+def run_source(run, values, included=()):
+    """Short and long name of the run's netlists, from its netlists folder and the cells included as schematics."""
     folder = os.path.join(run, "netlists")
     if not os.path.isdir(folder):
         kinds = " and ".join(sorted({value["netlist"] for value in values}))
@@ -211,7 +216,8 @@ def run_source(run, values):
             extracted.append(name.removesuffix(".spice"))
     if not extracted:
         return "schematic", "schematics"
-    label = "extracted " + " and ".join(name.removeprefix("daubar_") for name in extracted)
+    label = "extracted " + " and ".join(name.removeprefix("daubar_").replace("_", " ") for name in extracted)
+    schematic += [name for name in included if name not in schematic]
     if not schematic:
         return label, label
     return label, f"{label}, with {' and '.join(schematic)} as schematics"
@@ -309,13 +315,13 @@ def list_table(title, header, widths, body):
 # ---------------------------------------------------------------------------
 # figure tables
 # ---------------------------------------------------------------------------
-def index_values(values, rows):
+def index_values(values, rows, config=CONFIG):
     known = {row.name: row for row in rows}
     table = {}
     for value in values:
         row = known.get(value["row"])
         if row is None:
-            raise DatasheetError(f"values.csv has row {value['row']}, which {os.path.relpath(CONFIG, ROOT)} does not define")
+            raise DatasheetError(f"values.csv has row {value['row']}, which {os.path.relpath(config, ROOT)} does not define")
         if row.unit and value["unit"] != row.unit:
             raise DatasheetError(f"values.csv gives row {row.name} in {value['unit']}, the configuration in {row.unit}")
         table.setdefault(row.name, []).append(value)
@@ -416,9 +422,25 @@ def unplaced(values, rows, corners):
     return left
 
 
-def figures_rst(run, label, corners, rows, values, reasons):
+def placed_values(values, rows, corners, config=CONFIG):
+    """Values indexed by row, less those that fit no cell of their row."""
     left = [id(value) for value in unplaced(values, rows, corners)]
-    table = index_values([value for value in values if id(value) not in left], rows)
+    return index_values([value for value in values if id(value) not in left], rows, config)
+
+
+def missing_text(rows, corners, table, reasons):
+    missing = missing_rows(rows, corners, table)
+    if not missing:
+        return []
+    out = ["The rows below lack a figure at one or more corners in this run:", ""]
+    for row in missing:
+        reason = reasons.get(row.name, "the run gives no reason")
+        out += [f"- ``{row.name}``: {reason}".replace("*", "\\*"), ""]
+    return out
+
+
+def figures_rst(run, label, corners, rows, values, reasons):
+    table = placed_values(values, rows, corners)
     source, netlists = run_source(run, values)
     spec_rows = [row for row in rows if row.locked and not row.samples]
     own_rows = [row for row in rows if not row.locked and not row.samples]
@@ -450,12 +472,46 @@ def figures_rst(run, label, corners, rows, values, reasons):
         out += ["4.3 Over mismatch", "-----------------", "",
                 "The mismatch rows are taken over a fixed-seed mismatch run, as given in the next table.", ""]
         out += mismatch_table("Rows over mismatch", sample_rows, table, source)
-    missing = missing_rows(rows, corners, table)
-    if missing:
-        out += ["The rows below lack a figure at one or more corners in this run:", ""]
-        for row in missing:
-            reason = reasons.get(row.name, "the run gives no reason")
-            out += [f"- ``{row.name}``: {reason}".replace("*", "\\*"), ""]
+    out += missing_text(rows, corners, table, reasons)
+    return "\n".join(out).rstrip() + "\n"
+
+
+# ---------------------------------------------------------------------------
+# two-channel table
+# ---------------------------------------------------------------------------
+def schematic_cells(path=DUAL_CONFIG):
+    """Subcircuits of the files that a configuration's [spice] include brings in as schematics."""
+    includes = read_toml(path).get("spice", {}).get("include", [])
+    names = []
+    for include in includes if isinstance(includes, list) else [includes]:
+        source = os.path.join(ROOT, include)
+        if not os.path.isfile(source):
+            raise DatasheetError(f"{path}: included {include}: no such file")
+        with open(source) as handle:
+            names += re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I)
+    return names
+
+
+def dual_rst(run, label, corners, rows, values, reasons, schematics):
+    table = placed_values(values, rows, corners, DUAL_CONFIG)
+    source, netlists = run_source(run, values, schematics)
+
+    out = [
+        f".. This file was generated by doc/datasheet.py from the {label}",
+        f"   (run folder {run}). Do not edit it by hand; run the generator again.",
+        "",
+        f".. |dual_source| replace:: {netlists}",
+        "",
+        f"Every figure of the two channels comes from the two-channel configuration of the {label},",
+        f"simulated on the {netlists}.",
+        f"In the table this source is called \"{source}\".",
+        "A dash marks a corner at which the row is not judged.",
+        "",
+        "The rows of the two channels are given at the five corners in the table below.",
+        "",
+    ]
+    out += corner_table("Two-channel rows at the five corners", rows, corners, table, source)
+    out += missing_text(rows, corners, table, reasons)
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -639,6 +695,25 @@ def tune_pulls(run, corners):
     return pulls
 
 
+def coupling_data(run):
+    """Each channel's timing residuals and fitted beat terms at typical in the low range, shared package."""
+    folder = run_folder(run, "coupling", "typical", (("range_high", 0.0),))
+    try:
+        locks = measure.coupling_run(folder, SHARED_WIRE)[3]
+        data = {}
+        for channel in CHANNEL_NAMES:
+            times, residuals, beat_terms = measure.coupling_trace(folder, SHARED_WIRE, channel)
+            data[channel] = {
+                "time_ns": 1e9 * times,
+                "residual_fs": 1e15 * residuals,
+                "beat_fs": 1e15 * beat_terms,
+                "lock_ppm": locks[channel],
+            }
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    return data
+
+
 # ---------------------------------------------------------------------------
 # plots
 # ---------------------------------------------------------------------------
@@ -653,11 +728,19 @@ def pyplot():
     return matplotlib.pyplot
 
 
-def save(plt, figure, name):
+def save(plt, figure, name, colours=None):
     path = os.path.join(DOC, name)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+    # Hundreds of antialiased points make a large PNG, so such a plot is
+    # saved again on a palette of a few colours, at a third of the size.
+    if colours:
+        from PIL import Image
+        with Image.open(path) as image:
+            palette = image.convert("RGB").quantize(colours)
+        palette.save(path, optimize=True, dpi=(DPI, DPI))
     return path
 
 
@@ -755,12 +838,28 @@ def plot_tune(plt, corners, pulls):
     return save(plt, figure, "tune_codes.png")
 
 
+def plot_coupling(plt, data):
+    figure, panels = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    for axes, (channel, name) in zip(panels, CHANNEL_NAMES.items()):
+        trace = data[channel]
+        letter = channel.upper()
+        axes.plot(trace["time_ns"], trace["residual_fs"], "o", color="C0", markersize=2.5, markeredgewidth=0,
+                  label="rising crossings")
+        axes.plot(trace["time_ns"], trace["beat_fs"], color="C3", linewidth=1.2, label="fitted beat terms")
+        axes.set_title(f"{name} channel {letter}, $K_{letter}$ = {number(trace['lock_ppm'])} ppm", fontsize=9)
+        axes.set_ylabel("timing residual (fs)")
+    panels[-1].set_xlabel("time (ns)")
+    panels[0].legend(fontsize=8, loc="best")
+    return save(plt, figure, "coupling_residuals.png", colours=64)
+
+
 # ---------------------------------------------------------------------------
 # main
 # ---------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="datasheet plots and figure tables from a sign-off run")
+    parser = argparse.ArgumentParser(description="datasheet plots and figure tables from the sign-off runs of one and two channels")
     parser.add_argument("run_folder", nargs="?", default=DEFAULT_RUN)
+    parser.add_argument("--dual", default=DEFAULT_DUAL, help="run folder of the two-channel configuration")
     parser.add_argument("--run", required=True, help='name of the run, e.g. "CI sign-off run of commit abc1234"')
     args = parser.parse_args(argv)
 
@@ -769,12 +868,22 @@ def main(argv=None):
             raise DatasheetError("--run names no run")
         if not os.path.isdir(args.run_folder):
             raise DatasheetError(f"{args.run_folder}: no such run folder")
+        if not os.path.isdir(args.dual):
+            raise DatasheetError(f"{args.dual}: no such run folder")
         corners, rows = read_config()
         values = read_values(os.path.join(args.run_folder, "spec", "values.csv"))
         reasons = read_reasons(args.run_folder)
         text = figures_rst(args.run_folder, args.run.strip(), corners, rows, values, reasons)
         for value in unplaced(values, rows, corners):
             print(f"datasheet.py: note: row {value['row']} at {value['where']} fits no cell of its table and is left out", file=sys.stderr)
+
+        # two channels
+        dual_corners, dual_rows = read_config(DUAL_CONFIG)
+        dual_values = read_values(os.path.join(args.dual, "spec", "values.csv"))
+        dual_text = dual_rst(args.dual, args.run.strip(), dual_corners, dual_rows, dual_values,
+                             read_reasons(args.dual), schematic_cells(DUAL_CONFIG))
+        for value in unplaced(dual_values, dual_rows, dual_corners):
+            print(f"datasheet.py: note: two-channel row {value['row']} at {value['where']} fits no cell of its table and is left out", file=sys.stderr)
 
         # plot data first, so that a bad run writes nothing
         by_name = {row.name: row for row in rows}
@@ -787,6 +896,7 @@ def main(argv=None):
         model = model_rst(args.run.strip(), model_records(args.run_folder))
         limits = {row.at["range_high"][0]: row.minimum for row in rows
                   if row.figure == "negres.rneg_ohm" and len(row.at.get("range_high", [])) == 1}
+        coupling = coupling_data(args.dual)
 
         plt = pyplot()
         written = [
@@ -796,8 +906,9 @@ def main(argv=None):
             plot_pull_supply(plt, supply),
             plot_negres(plt, corners, negres, limits),
             plot_tune(plt, corners, tune),
+            plot_coupling(plt, coupling),
         ]
-        for name, content in ((FIGURES_RST, text), (MODEL_RST, model)):
+        for name, content in ((FIGURES_RST, text), (MODEL_RST, model), (DUAL_RST, dual_text)):
             path = os.path.join(DOC, name)
             with open(path, "w") as handle:
                 handle.write(content)

@@ -22,7 +22,7 @@ setup:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check "numpy>=2" scipy pytest
 
-# the datasheet's plots also need matplotlib, which CI does not
+# the datasheet's plots, and the test that draws one, need matplotlib
 plot-setup: setup
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
@@ -35,7 +35,7 @@ steady: setup layout
 
 test: unit signoff
 
-unit: setup
+unit: plot-setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, all at once, so that the two-channel coupling

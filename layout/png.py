@@ -7,7 +7,7 @@ import pya
 PICTURES = [
     # layout                            cell                image                   width  height
     ("build/gds/daubar_core.gds",      "daubar_core",      "doc/core_layout.png",   1600,  560),
-    ("build/gds/daubar_dual_core.gds", "daubar_dual_core", "doc/dual_layout.png",   1000,  840),
+    ("build/gds/daubar_dual_core.gds", "daubar_dual_core", "doc/dual_layout.png",    860,  720),
 ]
 
 for gds, cell, image, width, height in PICTURES:

@@ -190,8 +190,10 @@ def test_dual_figures_are_placed_by_corner_and_range():
     text = dual_table()
     lock = table_row(text, "lock_range")
     assert "- | low\n       | high\n" in lock
-    assert "- | 0.554\n       | not measured\n     - | 0.817\n       | not measured\n" in lock
-    assert lock.count("| \\-") == 6
+    assert "- | 0.554\n       | not measured\n" in lock
+    assert lock.count("| \\-") == 8
+    worst = table_row(text, "lock_range_worst")
+    assert "- | 0.817\n       | not measured\n" in worst
     ripple = table_row(text, "ripple_2f0")
     assert "- | 0.141\n       | not measured\n" in ripple
     assert "- | not measured\n       | 0.0912\n" in ripple
@@ -290,7 +292,6 @@ def test_coupling_data_holds_each_channel(coupling_run):
 
 
 def test_coupling_plot_is_written(coupling_run, tmp_path, monkeypatch):
-    pytest.importorskip("matplotlib", reason="matplotlib draws the datasheet's plots, and CI does not install it")
     monkeypatch.setattr(datasheet, "DOC", str(tmp_path))
     path = datasheet.plot_coupling(datasheet.pyplot(), datasheet.coupling_data(str(coupling_run)))
     assert path == str(tmp_path / "coupling_residuals.png")

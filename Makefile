@@ -38,15 +38,20 @@ test: unit signoff
 unit: plot-setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs, all at once, so that the two-channel coupling
-# runs share the cores with the single channel's; each one's output is
-# kept in build/logs and printed in turn once all have ended. The open
-# items are printed, and the target fails if any configuration failed.
+# Every configuration runs, all at once, and each one's output is kept in
+# build/logs and printed in turn once all have ended. The coupling runs of
+# the two channels are the longest, about 40 minutes of one core each, so
+# the other configurations run at a lower priority and fill the cores
+# around them. The open items are printed, and the target fails if any
+# configuration failed.
+FIRST := signoff/dual.toml
+
 signoff: setup layout
 	@mkdir -p build/logs; status=0; runs=""; \
 	for config in $(CONFIGS); do \
 	  log=build/logs/$$(basename $$config .toml).log; \
-	  $(SIGNOFF) run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	  priority=5; test $$config = $(FIRST) && priority=0; \
+	  nice -n $$priority $(SIGNOFF) run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
 	done; \
 	for run in $$runs; do \
 	  wait $${run%%:*} || status=1; cat $${run#*:}; \

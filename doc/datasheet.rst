@@ -301,7 +301,107 @@ item.
    Small-signal pull against tune code at the five corners in both ranges,
    from the tune bench of the |run| (|source|).
 
-6. Start-up and power-down
+6. Reference channel
+====================
+
+A gas sensor reads mass as the difference between a sensing channel S, whose
+resonator carries the film, and a reference channel R with an uncoated
+resonator of the same kind. Temperature, supply and the circuit's own pull
+move both channels alike and cancel in the difference. The two-channel cell
+daubar_dual holds two whole channels, each with its own bias block, header,
+regulated VDDI and drawn core. Only VDD, VSS, PD and RANGE are shared. The
+two cores are drawn as one cell, daubar_dual_core (section 9).
+
+The pins of daubar_dual are listed in the next table. Each channel's pins
+do what the pins of the same name do on daubar (section 2).
+
+.. list-table:: Pins of the two-channel cell
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - Supply and ground of both channels.
+   * - pd, range
+     - input
+     - Power-down and range of both channels.
+   * - tune_s0 to tune_s2
+     - input
+     - Tuning code of S, default 4.
+   * - tune_r0 to tune_r2
+     - input
+     - Tuning code of R, default 3.
+   * - res_sp, res_sn
+     - analog
+     - Sensing resonator terminals.
+   * - res_rp, res_rn
+     - analog
+     - Reference resonator terminals.
+   * - clk_sp, clk_sn, clk_rp, clk_rn
+     - output
+     - Buffered clocks of S and R, each into a 50 fF counter load.
+
+R runs one code below S by default, so it starts about 90 ppm above S and
+the two move further apart as the film loads the sensing resonator. The
+channels then never cross, which keeps them out of each other's lock range.
+
+6.1 Coupling
+------------
+
+Two oscillators one step apart on one die pull each other through the
+shared supply and ground and lock below their combined lock range
+K_S + K_R. The coupling bench runs both channels through a package model of
+1.5 nH and 0.3 ohm in each of VDD and VSS, with the sensing resonator's Rm
+doubled as by a loaded film and the reference resonator's fs about
+5,000 ppm higher, so the two beat near 9.8 MHz. Each channel's pull by the
+other shows as phase modulation at the beat. A sine at the beat and one at
+twice the beat are fitted, with a cubic for the slow settling, to the
+residuals of the channel's rising zero crossings over the last two beat
+periods of a 320 ns run. The fitted timing amplitude A at each harmonic n
+gives a phase deviation 2 pi f A, and its sum times n fb is that channel's
+one-sided lock range K. The same deck then runs with the package shorted,
+so that each channel's pins sit on an ideal supply and ground. What that
+floor run reads is the error of the method, which must lie at least 20 dB
+below the coupled figure.
+
+The coupling rows run at typical in both ranges and at slow_cold_low_rc,
+where the supply transfer at 2 f0 is largest. The supply bench gives that
+transfer at every corner in .ac, from a 0.2 mA current at 2 f0 drawn by one
+channel through the package model to the ripple between the other
+channel's VDDI and VSS. 0.2 mA is at least the largest 2 f0 supply current
+of one channel, 0.196 mA at slow_cold_low_rc in the high range. A MIM
+capacitor of 3.8 pF from VDD to VSS in each header keeps that current on the
+die.
+
+.. include:: datasheet_dual.rst
+
+.. figure:: coupling_residuals.png
+   :alt: Zero-crossing residuals of each channel with the fitted beat
+
+   Timing residuals of each channel's rising zero crossings over the last
+   two beat periods of the coupling run at typical in the low range, with
+   the fitted terms at the beat and twice the beat. From the |run|
+   (|dual_source|).
+
+6.2 Differential figures
+------------------------
+
+The channels share no device, so their mismatch is independent, and the
+sigma of the difference is sqrt(2) times the single channel's pull_sigma.
+DIFFERENTIAL_SIGMA_TEXT
+
+The systematic offset between the drawn cores comes from one .ac run of the
+extracted dual cell at typical with both channels at code 4 (row
+offset_same). The offset of R at code 3 from S at code 4 (rows
+offset_step_low and offset_step_high) is held within 20 percent of its
+typical figure at every corner. The two-channel supply current is twice the
+single channel's, TWO_CHANNEL_CURRENT_TEXT. The specification's supply-current
+rows bind one channel.
+
+7. Start-up and power-down
 ==========================
 
 When PD is released, the constant-gm reference starts through its own
@@ -328,7 +428,7 @@ The series switch is kept because a wide pass device with its gate at vdd
 still leaks at fast silicon and 105 degC. The row idd_powerdown is taken
 with PD held high from power-up.
 
-7. Model
+8. Model
 ========
 
 The Python model (model/, numpy and scipy) gives the pull, the swing and a
@@ -375,7 +475,7 @@ commit 00d36b9 with the patch applied), and the negres bench, a short bench,
 catches it at every corner with negres_low (2.55 to 3.24 ohm in the CI
 sign-off run of commit 4fc131a).
 
-8. Layout
+9. Layout
 =========
 
 The core cell contains the pair, the range bank and both buffers, drawn from
@@ -418,8 +518,45 @@ bounding box of the cell that the same run drew.
    side and the tuning bank along the bottom, drawn by ``make layout-png``
    from the layout of commit 0bb5e6a.
 
-9. Open items
-=============
+The two-channel cell daubar_dual_core places two instances of the drawn core
+in the same orientation, S below R, so that a gradient or an orientation
+effect falls on both alike. A grounded ptap guard 2 um wide runs between
+them, and each channel's clock outputs leave on Metal4 towards the side
+edges, away from the other channel's resonator pins. The bias blocks and
+headers are not drawn. The figures of the dual cell in the next table come
+from DUAL_LAYOUT_RUN.
+
+.. list-table:: Drawn two-channel cell
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Figure
+   * - Size
+     - 203.0 by 169.6 um
+   * - Area
+     - 34,440 um2
+   * - KLayout DRC
+     - no violation
+   * - netgen LVS
+     - 200 devices and 25 ports match
+   * - Extracted wiring capacitance
+     - 720 fF
+   * - Capacitance between the channels' nets
+     - 0.34 fF in all, at most 0.049 fF (res_rn to res_sn)
+
+The capacitance between the channels was read from the extracted netlist of
+the same layout. Its planted fault joins the two channels' VDDI nets with a
+strap, which LVS catches as the ports vddi_s and vddi_r shorted.
+
+.. figure:: dual_layout.png
+   :alt: Drawn two-channel cell
+
+   The drawn two-channel cell, S below and R above the guard, drawn by
+   ``make layout-png`` from the layout of DUAL_PICTURE_COMMIT.
+
+10. Open items
+==============
 
 The items below stand on the sign-off's pending list, each with its reason.
 No release is cut while one of them stands.

@@ -371,9 +371,9 @@ the next revision.
 ========================================================
 
 The plan for the tuning bank and the reference channel was reviewed in the
-same way before either was designed. R25 belongs to the tuning bank, which
-is built. R22, R23, R24 and R26 belong to the reference channel, which is
-not built yet, so the runs that will cover them are named but do not exist.
+same way before either was designed. R25 belongs to the tuning bank, and
+R22, R23, R24 and R26 belong to the reference channel. Both are built, and
+the last column names the rows and runs that cover each finding.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +395,9 @@ not built yet, so the runs that will cover them are named but do not exist.
        residuals of its zero-crossing times over two beat periods. The
        floor is the same two-channel deck with separate supplies and
        grounds.
-     - not built yet (the coupling bench and its floor run)
+     - coupling bench (rows lock_range and lock_range_floor at typical in
+       both ranges) and pulling bench (row lock_range_worst at
+       slow_cold_low_rc)
    * - R23
      - An injection budget of -66 dB counted one channel, but the channels
        pull each other and lock below K_S + K_R, 2.1 ppm at -66 dB each
@@ -404,8 +406,8 @@ not built yet, so the runs that will cover them are named but do not exist.
      - The row is K_S + K_R with the sensing Rm doubled, at most 9 ppm, a
        tenth of the one-step offset between the channels. The aim stays
        1 ppm.
-     - not built yet (the lock-range row at typical and at the worst
-       supply-transfer corner)
+     - rows lock_range (typical) and lock_range_worst (slow_cold_low_rc),
+       both ranges, with the sensing Rm doubled in the coupling deck
    * - R24
      - A channel draws 0.138 mA at 2 f0. A 2 f0 ripple between the other
        channel's VDDI and VSS is mixed down to f0 by its pair, about
@@ -417,9 +419,11 @@ not built yet, so the runs that will cover them are named but do not exist.
      - An .ac row of the supply transfer at f0 and 2 f0 at every corner,
        with the ripple budgeted at 1.6 mV, the coupling run repeated at
        the worst corner, and the bank's 2 f0 current reported.
-     - the bank's 2 f0 current: tune_steady bench at codes 0 and 7
-       (built); the supply-transfer row and the coupling run: not built
-       yet
+     - the bank's 2 f0 current: tune_steady bench at codes 0 and 7;
+       row ripple_2f0 (supply bench, every corner, both ranges), which
+       set a 3.8 pF VDD decoupling capacitor in each header; row
+       lock_range_worst at slow_cold_low_rc, the corner of the largest
+       transfer
    * - R25
      - With at most 45 fF at code 7 a unit switches 0.74 of its on
        capacitance, the on-state step spreads 20 percent between the
@@ -443,7 +447,7 @@ not built yet, so the runs that will cover them are named but do not exist.
      - The differential pull sigma is sqrt(2) times the single channel's,
        because the channels share no device. The systematic offset comes
        from one nominal run of the extracted dual cell.
-     - row pull_sigma (built); the dual cell's offset row: not built yet
+     - row pull_sigma; row offset_same on the extracted dual cell
 
 One case was found later by simulation and is not covered. At
 slow_cold_low_rc in the low range the buffered duty cycle moves by about

@@ -23,6 +23,15 @@ Python model (model/) predicts the pull, the swing and a phase-noise estimate
 from block-level figures of the same netlists, and the datasheet is in
 doc/datasheet.rst.
 
+A gas sensor reads mass as the difference between a sensing channel S and a
+reference channel R with an uncoated resonator. The two-channel cell
+daubar_dual holds two whole channels, each with its own bias block, header
+and VDDI, and shares only VDD, VSS, PD and RANGE. Its two cores are drawn as
+one matched cell, daubar_dual_core, in the same orientation with a grounded
+guard between them. By default S runs at code 4 and R at code 3, about
+90 ppm higher, so the channels move apart as the film loads the sensing
+resonator.
+
 ## 1. Block diagram
 
 ```
@@ -59,6 +68,8 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 | bias | cells/bias.spice | daubar_bias | vdd pd ref_leg bias_p vss | no |
 | header | cells/header.spice | daubar_header | vdd pd bias_p vddi vddb vss | no |
 | top level | cells/daubar.spice | daubar | vdd vss pd range tune0 tune1 tune2 res_p res_n clk_p clk_n | no |
+| two cores | cells/dual_core.spice | daubar_dual_core | the ports of both cores, each with the suffix _s or _r, and vss | yes, layout/dual.py |
+| two channels | cells/daubar_dual.spice | daubar_dual | vdd vss pd range tune_s0 tune_s1 tune_s2 tune_r0 tune_r1 tune_r2 res_sp res_sn res_rp res_rn clk_sp clk_sn clk_rp clk_rn | no |
 
 The pins of the top level are given in the next table.
 
@@ -70,6 +81,17 @@ The pins of the top level are given in the next table.
 | tune0, tune1, tune2 | input | tuning code, tune0 the least significant bit; a high bit adds load and lowers the frequency, so code 7 pulls least; static, default 4 in every bench |
 | res_p, res_n | analog | resonator terminals |
 | clk_p, clk_n | output | buffered clocks, each into 50 fF |
+
+The two-channel cell has the pins in the next table. Each channel's pins do
+what the pins of the same name do on daubar.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss, pd, range | supply, input | shared by both channels |
+| tune_s0 to tune_s2 | input | tuning code of S, default 4 |
+| tune_r0 to tune_r2 | input | tuning code of R, default 3 |
+| res_sp, res_sn, res_rp, res_rn | analog | sensing and reference resonator terminals |
+| clk_sp, clk_sn, clk_rp, clk_rn | output | buffered clocks of S and R, each into 50 fF |
 
 ## 2. Results
 
@@ -173,21 +195,26 @@ dates, eight runs at a time).
 
 ## 3. Use
 
-`make` builds the core's layout and runs the steady bench at the typical
+`make` builds the layouts and runs the steady bench at the typical
 corner in both ranges, printing the pull, the differential swing and the
 supply current. `make test` runs the unit tests of the bench measurements,
 the model and the datasheet generator, and then `signoff run` on each
 configuration in signoff/ (core.toml, the drawn core's DRC, LVS and extracted
-negres_low, and daubar.toml, every row on the extracted core, the model bench
-included). It is the project's test command, and `.ci/run` installs what it
+negres_low; daubar.toml, every row on the extracted core, the model bench
+included; and dual.toml, the two-channel cell's DRC, LVS and rows). The
+three runs go at once, with the two-channel coupling runs, the longest, at
+the higher priority, and each run's output is printed from build/logs once
+all have ended. It is the project's test command, and `.ci/run` installs what it
 needs and calls it. Both commands first install numpy, scipy and pytest where
-Python lacks them. `make layout-png` redraws doc/core_layout.png.
+Python lacks them, and `make test` matplotlib too, for the unit test that
+draws a plot. `make layout-png` redraws doc/core_layout.png and
+doc/dual_layout.png.
 
 `make datasheet RUN="CI sign-off run of commit abc1234"` redraws the
 datasheet's plots and regenerates its figure tables (doc/datasheet_figures.rst
-and doc/datasheet_model.rst) from the sign-off run in build/signoff/daubar,
-named by RUN; it installs matplotlib where it is missing, and CI does not
-need it. The committed plots and tables come from the CI sign-off run of
+doc/datasheet_model.rst and doc/datasheet_dual.rst) from the sign-off runs in
+build/signoff/daubar and build/signoff/dual, named by RUN; it installs
+matplotlib where it is missing. The committed plots and tables come from the CI sign-off run of
 commit 4fc131a.
 
 The model runs as the model bench of the sign-off (`signoff sim
@@ -212,7 +239,7 @@ of this repository.
 |---|---|
 | signoff | The project's sign-off. It runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, holds each figure to the specification's limits and plants the faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 | Simulation, through signoff, with the kit's OSDI models. |
-| KLayout with the kit's PCells | layout/core.py draws the core from the SG13_dev PCells (nmos, pmos, rppd, cmim). |
+| KLayout with the kit's PCells | layout/core.py draws the core from the SG13_dev PCells (nmos, pmos, rppd, cmim), and layout/dual.py places two cores as the two-channel cell. |
 | IHP SG13G2 kit | Devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, under $PDK_ROOT/ihp-sg13g2. |
 | Python 3 with numpy, scipy and pytest | The bench measurements in benches/measure.py, the model in model/ and their tests. matplotlib draws the datasheet's plots. |
 

@@ -485,3 +485,15 @@ channel's header keeps the 2 f0 current on the die: the transfer at 2 f0
 falls to 3.09 ohm at the same corner and range, 0.62 mV, the worst of every
 corner and range, with the extracted dual cell (supply bench, signoff sim of
 commit d89aaac). One VDD and one VSS pin serve both channels.
+
+28. Coupling runs cut off by the sign-off's run time
+====================================================
+
+The first coupling run at typical in the low range (signoff sim of commit
+d89aaac) ended without a figure: signoff stops a deck after 30 minutes
+unless the bench gives more, and one transient of both channels over 320 ns
+takes about 20 minutes of one core, so the floor run, the deck's second
+transient, was cut off. The coupling bench now allows 90 minutes and the
+pulling bench, one transient, 60. The floor is run beside the typical rows
+only, and the row at slow_cold_low_rc takes the shared-package run alone,
+which keeps the two-channel runs of CI to six transients.

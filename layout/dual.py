@@ -12,7 +12,8 @@ import core
 GDS_OUT = "build/gds/daubar_dual_core.gds"
 
 GUARD_WIDTH = 2.0    # substrate tap strip between the channels
-GUARD_GAP   = 1.0
+GUARD_GAP   = 5.0    # from each core's edge, for low coupling
+WALL_PITCH  = 10.0   # via stacks along the shield wall
 STRAP_WIDTH = 1.0    # vss straps beside the cores
 STRAP_GAP   = 2.0
 PATCH       = 0.2    # metal under each port label
@@ -66,6 +67,17 @@ def main():
     # guard across the full width
     core.tap_strip(draw, box.left + 0.05, box.right - 0.05, guard_bottom, guard_top, well=False)
     port(draw, 1, "vss", 0.0, (guard_bottom + guard_top) / 2)
+
+    # A grounded wall on every metal over the guard ends the field lines
+    # between the reference core's tuning bank and the sensing core's pair,
+    # whose gates would otherwise take the other channel's swing.
+    middle = (guard_bottom + guard_top) / 2
+    for level in range(2, 7):
+        draw.box(core.METAL[level], box.left + 0.05, guard_bottom, box.right - 0.05, guard_top)
+    x = box.left + 1.0
+    while x < box.right - 1.0:
+        draw.stack(x, middle, 1, 6)
+        x += WALL_PITCH
 
     # The straps run outside the cores' wiring, on Metal1 from the guard to
     # each core's vss rail, where they meet the rail's outer ends.

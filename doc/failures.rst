@@ -497,3 +497,24 @@ transient, was cut off. The coupling bench now allows 90 minutes and the
 pulling bench, one transient, 60. The floor is run beside the typical rows
 only, and the row at slow_cold_low_rc takes the shared-package run alone,
 which keeps the two-channel runs of CI to six transients.
+
+29. Coupling through the drawn cell between the channels
+========================================================
+
+The first dual cell placed the two cores 1 um either side of a 2 um
+substrate guard with Metal1 on it. The extracted netlist held 0.34 fF
+between the channels' nets in 30 capacitors, the largest 0.049 fF from
+res_rn to res_sn, where the reference core's tuning bank faces the sensing
+core's pair. The coupling run at typical in the low range read 0.55 ppm of
+lock range, and its floor run with the package shorted still read 0.25 ppm,
+6.9 dB lower (12.9 dB in the high range), against the 20 dB that the figure
+needs to stand (coupling bench, signoff sim of commit 6ddd14a). The sensing
+channel's term at the beat was 3.6 fs in both runs, so it did not come from
+the supply. The same floor run on the schematic netlist, which has no
+capacitance between the channels, read 0.033 ppm for S and 0.003 ppm for R
+(the coupling deck with its floor run alone, signoff sim --schematic of
+commit 8ed61cb). A grounded wall on Metal2 to TopMetal1,
+stitched to the guard every 10 um, now runs over the guard, and each core
+sits 5 um from it. The extraction then holds no capacitance between the
+channels, the same-code offset falls from 1.31 to 0.58 ppm at typical in
+the low range, and the cell grows from 34,440 to 36,064 um2.

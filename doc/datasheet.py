@@ -632,19 +632,22 @@ def sample_pulls(run, row):
 
 
 def push_supplies(deck):
-    """Supply of each push record, from the alterparam ahead of its wrdata."""
-    supplies = {}
-    supply = None
+    """Supply of each push record, from the foreach over the supply and the list of sides."""
     with open(deck) as handle:
-        for line in handle:
-            match = re.match(r"\s*alterparam\s+supply\s*=\s*([-+0-9.eE]+)", line)
-            if match:
-                supply = float(match[1])
-            match = re.match(r"\s*wrdata\s+push_(low|high)\.dat", line)
-            if match and supply is not None:
-                supplies[match[1]] = supply
-    if set(supplies) != {"low", "high"}:
-        raise DatasheetError(f"{deck}: no alterparam supply ahead of both push records")
+        text = handle.read()
+    sides = re.search(r"^\s*set\s+sides\s*=\s*\(([^)]*)\)", text, re.M)
+    loop = re.search(r"^\s*foreach\s+(\w+)\s+([-+0-9.eE ]+)$", text, re.M)
+    if not (sides and loop and re.search(rf"^\s*alterparam\s+supply\s*=\s*\${loop[1]}\s*$", text, re.M)
+            and re.search(r"^\s*wrdata\s+push_\{\$side\}\.dat", text, re.M)):
+        raise DatasheetError(f"{deck}: no foreach over the supply that writes both push records")
+    names = sides[1].split()
+    try:
+        levels = [float(value) for value in loop[2].split()]
+    except ValueError:
+        raise DatasheetError(f"{deck}: foreach {loop[1]} holds a value that is not a number") from None
+    supplies = dict(zip(names, levels))
+    if len(names) != len(levels) or set(supplies) != {"low", "high"}:
+        raise DatasheetError(f"{deck}: sides {names} do not pair with supplies {levels}")
     return supplies
 
 

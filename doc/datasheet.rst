@@ -378,6 +378,17 @@ die.
 
 .. include:: datasheet_dual.rst
 
+At typical the channels lock below 0.35 ppm in the low range and 0.50 ppm
+in the high range, and the floor runs read 22.5 and 37.2 dB lower. At
+slow_cold_low_rc, where the pass device is fully on and VDDI follows the
+rails, the lock range is 2.49 and 4.28 ppm, under the 9 ppm limit but above
+the aim of 1 ppm. There the terms at twice the beat carry most of it (a
+timing amplitude of 22.9 fs against 5.0 fs at the beat for S in the high
+range), which is the other channel's 2 f0 supply current mixed down by the
+pair. The 2 f0 ripple is at most 0.62 mV at that corner in the high range.
+These figures come from the two-channel configuration of the CI sign-off
+run of commit eb5f0b4, on the extracted dual cell.
+
 .. figure:: coupling_residuals.png
    :alt: Zero-crossing residuals of each channel with the fitted beat
 
@@ -391,14 +402,19 @@ die.
 
 The channels share no device, so their mismatch is independent, and the
 sigma of the difference is sqrt(2) times the single channel's pull_sigma.
-DIFFERENTIAL_SIGMA_TEXT
+With the pull_sigma of 4.0 ppm over 30 samples at typical in the high range
+(CI sign-off run of commit eb5f0b4, extracted core), the difference has a
+sigma of 5.7 ppm. No two-channel .ac mismatch row is kept, because the
+small-signal pull follows each channel's own Gside and would read several
+times the oscillating spread.
 
 The systematic offset between the drawn cores comes from one .ac run of the
 extracted dual cell at typical with both channels at code 4 (row
 offset_same). The offset of R at code 3 from S at code 4 (rows
 offset_step_low and offset_step_high) is held within 20 percent of its
 typical figure at every corner. The two-channel supply current is twice the
-single channel's, TWO_CHANNEL_CURRENT_TEXT. The specification's supply-current
+single channel's, 3.79 mA in the high range and 2.88 mA in the low range
+at typical and 1.2 V (idd_high and idd_low of the same run). The specification's supply-current
 rows bind one channel.
 
 7. Start-up and power-down
@@ -491,7 +507,7 @@ the devices of both pins alternating so that every group's centroid lies at
 the middle of the row, with the three bit inverters at its end.
 
 The figures of the drawn core in the next table come from the CI sign-off
-run of commit 0bb5e6a of the core configuration, and the size is the
+run of commit eb5f0b4 of the core configuration, and the size is the
 bounding box of the cell that the same run drew.
 
 .. list-table:: Drawn core
@@ -516,15 +532,18 @@ bounding box of the cell that the same run drew.
 
    The drawn core cell, with the pair in the centre, one buffer on each
    side and the tuning bank along the bottom, drawn by ``make layout-png``
-   from the layout of commit 0bb5e6a.
+   from the layout of commit eb5f0b4.
 
 The two-channel cell daubar_dual_core places two instances of the drawn core
 in the same orientation, S below R, so that a gradient or an orientation
 effect falls on both alike. A grounded ptap guard 2 um wide runs between
-them, and each channel's clock outputs leave on Metal4 towards the side
-edges, away from the other channel's resonator pins. The bias blocks and
-headers are not drawn. The figures of the dual cell in the next table come
-from DUAL_LAYOUT_RUN.
+them, under a wall of every metal from Metal1 to TopMetal1 stitched to it
+every 10 um, and each core sits 5 um from the guard. The wall ends the field
+lines between the reference core's tuning bank and the sensing core's pair.
+Each channel's clock outputs leave on Metal4 towards the side edges, away
+from the other channel's resonator pins. The bias blocks and headers are
+not drawn. The figures of the dual cell in the next table come from the
+two-channel configuration of the CI sign-off run of commit eb5f0b4.
 
 .. list-table:: Drawn two-channel cell
    :header-rows: 1
@@ -533,9 +552,9 @@ from DUAL_LAYOUT_RUN.
    * - Item
      - Figure
    * - Size
-     - 203.0 by 169.6 um
+     - 203.0 by 177.6 um
    * - Area
-     - 34,440 um2
+     - 36,064 um2
    * - KLayout DRC
      - no violation
    * - netgen LVS
@@ -543,17 +562,19 @@ from DUAL_LAYOUT_RUN.
    * - Extracted wiring capacitance
      - 720 fF
    * - Capacitance between the channels' nets
-     - 0.34 fF in all, at most 0.049 fF (res_rn to res_sn)
+     - none in the extraction
 
-The capacitance between the channels was read from the extracted netlist of
-the same layout. Its planted fault joins the two channels' VDDI nets with a
-strap, which LVS catches as the ports vddi_s and vddi_r shorted.
+Without the wall, with the cores 1 um from the guard, the extraction held
+0.34 fF between the channels, which set most of the lock range at typical
+(failure log, entry 29). The planted fault of the cell joins the two
+channels' VDDI nets with a strap, which LVS catches as the ports vddi_s and
+vddi_r shorted.
 
 .. figure:: dual_layout.png
    :alt: Drawn two-channel cell
 
-   The drawn two-channel cell, S below and R above the guard, drawn by
-   ``make layout-png`` from the layout of DUAL_PICTURE_COMMIT.
+   The drawn two-channel cell, S below and R above the guard and its wall,
+   drawn by ``make layout-png`` from the layout of commit eb5f0b4.
 
 10. Open items
 ==============
@@ -567,14 +588,11 @@ No release is cut while one of them stands.
 
    * - Item
      - Reason
-   * - reference channel
-     - The matched reference channel for differential sensing is a later
-       block of the specification.
    * - CI time
-     - The CI run of commit 0bb5e6a took 38 minutes on 8 cores against the
-       aim of 30. Steady runs end once settled, but the core with the
-       tuning bank costs about a fifth more per simulated nanosecond, and a
-       steady run takes 192 to 415 s against its budget of 120 s.
+     - The CI run of commit eb5f0b4 took 53 minutes on 8 cores against the
+       aim of 30. The two coupling runs at typical take 37 to 40 minutes
+       each, and the 40 steady runs of the single channel, the mismatch
+       samples among them, 14,300 s in all.
    * - duty cycle at high codes
      - At slow_cold_low_rc in the low range the duty cycle reaches 56.8
        percent at code 7, outside 45 to 55 percent (section 5).

@@ -518,3 +518,14 @@ stitched to the guard every 10 um, now runs over the guard, and each core
 sits 5 um from it. The extraction then holds no capacitance between the
 channels, the same-code offset falls from 1.31 to 0.58 ppm at typical in
 the low range, and the cell grows from 34,440 to 36,064 um2.
+
+30. Datasheet generator behind the push bench
+=============================================
+
+Commit 83640a9 put the push bench's two runs inside one foreach over the
+supply, but the datasheet generator still looked for an alterparam of the
+supply ahead of each record, so `make datasheet` on the CI sign-off run of
+commit eb5f0b4 stopped with "no alterparam supply ahead of both push
+records". No unit test read the real push deck. The generator now pairs
+the deck's list of sides with the values of its foreach, and the unit
+tests read benches/push.sp itself and fail on an unpaired or missing loop.

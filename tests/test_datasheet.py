@@ -312,3 +312,28 @@ def test_coupling_run_without_the_shared_package_fails(tmp_path):
     write_coupling(folder, 0, 0.0, 0.0)
     with pytest.raises(datasheet.DatasheetError, match="coupling_wire1.dat: no such file"):
         datasheet.coupling_data(str(tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# push supplies
+# ---------------------------------------------------------------------------
+def test_push_supplies_of_the_push_deck():
+    deck = os.path.join(datasheet.ROOT, "benches", "push.sp")
+    assert datasheet.push_supplies(deck) == {"low": 1.08, "high": 1.32}
+
+
+def test_push_supplies_unpaired_fails(tmp_path):
+    deck = os.path.join(datasheet.ROOT, "benches", "push.sp")
+    with open(deck) as handle:
+        text = handle.read().replace("foreach level 1.08 1.32", "foreach level 1.08")
+    bad = tmp_path / "push.sp"
+    bad.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="do not pair"):
+        datasheet.push_supplies(str(bad))
+
+
+def test_push_supplies_without_the_loop_fails(tmp_path):
+    bad = tmp_path / "push.sp"
+    bad.write_text("* push\nalterparam supply = 1.08\nwrdata push_low.dat vd vddi\n")
+    with pytest.raises(datasheet.DatasheetError, match="no foreach"):
+        datasheet.push_supplies(str(bad))

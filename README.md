@@ -96,9 +96,9 @@ what the pins of the same name do on daubar.
 ## 2. Results
 
 Every figure below comes from the sign-off run that .ci/run made of commit
-0bb5e6a on a clean clone with an empty HOME on 2026-12-23 (`make test`,
-verdict SIGNOFF PASS for both signoff/core.toml and signoff/daubar.toml),
-unless its row names another run. In every row the pair, the range bank, the
+eb5f0b4 on a clean clone with an empty HOME on 2026-12-24 (`make test`,
+verdict SIGNOFF PASS for signoff/core.toml, signoff/daubar.toml and
+signoff/dual.toml), unless its row names another run. In every row the pair, the range bank, the
 tuning bank and both buffers are the extracted core (capacitance only),
 while the bias block and the header are simulated as schematics; the
 sign-off table calls such a mixed netlist "schematic" because two blocks have
@@ -119,8 +119,8 @@ it occurs.
 | negres_low | 4.27 ohm; 4.86 ohm at typical | fast_hot_high_rc | at least 3.9 ohm | met |
 | latch_margin | 1.87 dB | fast_cold_high_rc, high range | at least 0 dB | met |
 | loop_stability | 63.2 deg (buffer stage 1) | fast_hot_high_rc, high range | at least 45 deg | met |
-| pull_sigma | 3.4 ppm over 30 samples | typical, high range | at most 80 ppm | met |
-| duty_mismatch | 48.0 to 49.4 % over 30 samples | typical, high range | 45 to 55 % | met |
+| pull_sigma | 4.0 ppm over 30 samples | typical, high range | at most 80 ppm | met |
+| duty_mismatch | 48.1 to 49.9 % over 30 samples | typical, high range | 45 to 55 % | met |
 | pushing | 16.0 ppm (low range), 7.2 ppm (high range) | typical | at most 200 ppm | met |
 | idd_high | 1.89 mA | typical, 1.2 V | at most 3.0 mA | met |
 | idd_low | 1.44 mA | typical, 1.2 V | at most 2.2 mA | met |
@@ -137,6 +137,35 @@ it occurs.
 | tune_range_steady (own row) | 488 ppm (low range), 530 ppm (high range) | typical | at least 420 ppm | met |
 | tune_pull_code0, tune_pull_code7 (own rows) | 22,157 and 21,669 ppm (low range), 22,181 and 21,650 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
 | core: DRC, LVS, negres_low extracted | clean, 100 devices and 13 ports match, 4.27 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
+
+The two-channel configuration (signoff/dual.toml) holds the rows in the next
+table on the extracted dual cell, with each channel's bias block and header
+as schematics. Its figures come from the same CI run.
+
+| Row | Figure | Where | Limit | Status |
+|---|---|---|---|---|
+| lock_range (own row) | 0.35 ppm (low range), 0.50 ppm (high range) | typical | at most 9 ppm | met |
+| lock_range_worst (own row) | 2.49 ppm (low range), 4.28 ppm (high range) | slow_cold_low_rc | at most 9 ppm | met |
+| lock_range_floor (own row) | 22.5 dB (low range), 37.2 dB (high range) | typical | at least 20 dB | met |
+| ripple_2f0 (own row) | 0.62 mV | slow_cold_low_rc, high range | at most 1.6 mV | met |
+| offset_same (own row) | 0.58 ppm (low range), 0.56 ppm (high range) | typical | at most 2 ppm | met |
+| offset_step_low (own row) | 83.9 to 88.8 ppm; 85.6 ppm at typical | every corner | 68.5 to 102.6 ppm | met |
+| offset_step_high (own row) | 85.3 to 91.7 ppm; 89.5 ppm at typical | every corner | 71.6 to 107.3 ppm | met |
+| dual cell: DRC, LVS | clean, 200 devices and 25 ports match | | zero errors, match | met |
+
+The lock range is K_S + K_R, each channel's one-sided lock range taken from
+the phase modulation of its zero crossings at the beat with the other
+channel, with the sensing resonator's Rm doubled and both channels fed
+through a package of 1.5 nH and 0.3 ohm in each of VDD and VSS. At
+slow_cold_low_rc it misses the aim of 1 ppm, because the pass device is
+fully on there and VDDI follows the rails, and the other channel's 2 f0
+current, mixed down by the pair, carries most of it. The channels share no
+device, so the sigma of the difference is sqrt(2) times pull_sigma,
+5.7 ppm from the 4.0 ppm of pull_sigma. The two channels draw 3.79 mA in the high range and 2.88 mA in the low range at typical and 1.2 V,
+twice one channel's, beside the specification's supply-current rows, which
+bind one channel. The dual cell measures 203.0 by 177.6 um (36,064 um2),
+with no capacitance between the channels in its extraction, and its planted
+fault, the two channels' VDDI joined by a strap, fails LVS.
 
 The drawn core measures 203.0 by 82.8 um (16,814 um2), with 348 fF of
 extracted wiring capacitance. The four planted faults are caught: Rb drawn
@@ -184,14 +213,13 @@ below VDDI and 63 to 117 mV above VSS; the margin to VSS is smallest at
 fast_cold_high_rc in the high range (63 mV), where the pair comes closest to
 the voltage-limited mode.
 
-The whole CI run, installation included, took 38 minutes (2,286 s) on 8
-cores, past the aim of 30 minutes. Steady runs now end once their swing has
-settled (150 ns at typical, 250 ns at fast_hot_high_rc) and the rest run
-lasts 200 ns, but the core with the bank costs about a fifth more per
-simulated nanosecond, so a steady run took 192 to 415 s (median 216 s)
-against its budget of 120 s, a rest run 201 to 230 s, a push run 390 to
-398 s and a tune_steady run 409 to 413 s (times from the run folders' file
-dates, eight runs at a time).
+The whole CI run, installation included, took 53 minutes (3,180 s,
+22,373 CPU-seconds) on 8 cores, past the aim of 30 minutes. The three
+configurations run at once. The two coupling runs at typical took 2,197 and
+2,378 s each, the two pulling runs at slow_cold_low_rc 1,170 and 1,176 s,
+and the 40 steady runs, the 30 mismatch samples among them, 14,300 s in
+all, at a lower priority while the coupling runs held four cores (times
+from the run folders' file dates).
 
 ## 3. Use
 
@@ -215,7 +243,7 @@ datasheet's plots and regenerates its figure tables (doc/datasheet_figures.rst
 doc/datasheet_model.rst and doc/datasheet_dual.rst) from the sign-off runs in
 build/signoff/daubar and build/signoff/dual, named by RUN; it installs
 matplotlib where it is missing. The committed plots and tables come from the CI sign-off run of
-commit 4fc131a.
+commit eb5f0b4.
 
 The model runs as the model bench of the sign-off (`signoff sim
 signoff/daubar.toml model --corner typical --samples 0`), which simulates the
@@ -246,8 +274,7 @@ of this repository.
 ## 5. Open items
 
 What is not met or not built yet stands in signoff/pending, one row each
-with its reason, and `make test` prints it after the sign-off runs: the
-reference channel, a later block of the specification; the CI run's time,
-38 minutes against its aim of 30; the duty cycle at codes above 5 at
+with its reason, and `make test` prints it after the sign-off runs: the CI
+run's time, 53 minutes against its aim of 30; the duty cycle at codes above 5 at
 slow_cold_low_rc; and a comment on the buffer's input swing that a driven
 run did not confirm.

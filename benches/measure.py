@@ -689,13 +689,6 @@ def coupling_run(folder, wire):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def coupling_trace(folder, wire, channel):
-    """Crossing times, timing residuals and fitted beat terms of one channel of one coupling run."""
-    _, _, fits, _ = coupling_run(folder, wire)
-    fit = fits[channel]
-    return fit.times, fit.residuals, fit.beat_terms
-
-
 def finite(figures):
     for name, value in figures.items():
         if not math.isfinite(value):

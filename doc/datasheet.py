@@ -702,14 +702,13 @@ def coupling_data(run):
     """Each channel's timing residuals and fitted beat terms at typical in the low range, shared package."""
     folder = run_folder(run, "coupling", "typical", (("range_high", 0.0),))
     try:
-        locks = measure.coupling_run(folder, SHARED_WIRE)[3]
+        _, _, fits, locks = measure.coupling_run(folder, SHARED_WIRE)
         data = {}
         for channel in CHANNEL_NAMES:
-            times, residuals, beat_terms = measure.coupling_trace(folder, SHARED_WIRE, channel)
             data[channel] = {
-                "time_ns": 1e9 * times,
-                "residual_fs": 1e15 * residuals,
-                "beat_fs": 1e15 * beat_terms,
+                "time_ns": 1e9 * fits[channel].times,
+                "residual_fs": 1e15 * fits[channel].residuals,
+                "beat_fs": 1e15 * fits[channel].beat_terms,
                 "lock_ppm": locks[channel],
             }
     except measure.MeasureError as error:

@@ -889,17 +889,18 @@ def test_pulling_without_the_shared_run_fails(coupling_folder, tmp_path, monkeyp
     assert code == 1 and printed == {}
 
 
-def test_coupling_trace_holds_the_fitted_beat(coupling_folder):
+def test_coupling_fits_hold_the_fitted_beat(coupling_folder):
     beat = OFFSET * F_TEST
     for channel, lock in (("s", 24.0), ("r", 9.0)):
         freq = F_TEST if channel == "s" else F_TEST * (1 + OFFSET)
-        times, residuals, beat_terms = measure.coupling_trace(str(coupling_folder), 1, channel)
+        fit = measure.coupling_run(str(coupling_folder), 1)[2][channel]
+        times, residuals, beat_terms = fit.times, fit.residuals, fit.beat_terms
         timing = lock * 1e-6 / (2 * math.pi * beat)
         assert times[0] >= COUPLING_STOP - 2 / beat - 1e-12
         assert len(times) == pytest.approx(2 * freq / beat, abs=1)
         assert np.abs(beat_terms).max() == pytest.approx(timing, rel=0.02)
         assert np.abs(residuals - beat_terms).max() < 0.01 * timing
-    _, _, floor_terms = measure.coupling_trace(str(coupling_folder), 0, "s")
+    floor_terms = measure.coupling_run(str(coupling_folder), 0)[2]["s"].beat_terms
     assert np.abs(floor_terms).max() < 1e-3 * 9e-6 / (2 * math.pi * beat)
 
 

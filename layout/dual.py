@@ -8,6 +8,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import core
+import prims
 
 GDS_OUT = "build/gds/daubar_dual_core.gds"
 
@@ -32,40 +33,40 @@ def extent(layout, cell, names):
     # bounding box of the given layers over the whole hierarchy
     region = pya.Region()
     for name in names:
-        region += pya.Region(cell.begin_shapes_rec(layout.layer(*core.LAYER[name])))
+        region += pya.Region(cell.begin_shapes_rec(layout.layer(*prims.LAYER[name])))
     return region.bbox().to_dtype(layout.dbu)
 
 
 def piece(layout, cell, name, point):
     # bounding box of the merged shape of one layer under a point
-    region = pya.Region(cell.begin_shapes_rec(layout.layer(*core.LAYER[name]))).merged()
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*prims.LAYER[name]))).merged()
     spot = pya.Region(pya.DBox(point.x - 0.01, point.y - 0.01, point.x + 0.01, point.y + 0.01).to_itype(layout.dbu))
     return region.interacting(spot).bbox().to_dtype(layout.dbu)
 
 
 def port(draw, level, name, x, y):
-    draw.box(core.METAL[level], x - PATCH / 2, y - PATCH / 2, x + PATCH / 2, y + PATCH / 2)
+    draw.box(prims.METAL[level], x - PATCH / 2, y - PATCH / 2, x + PATCH / 2, y + PATCH / 2)
     draw.label(level, name, x, y)
 
 
 def main():
-    layout = core.new_layout()
-    cell, labels = core.build_core(layout, core.read_sizes(core.SCHEMATICS))
+    layout = prims.new_layout()
+    cell, labels = core.build_core(layout, prims.read_sizes(core.SCHEMATICS))
     top = layout.create_cell("daubar_dual_core")
-    draw = core.Canvas(layout, top)
+    draw = prims.Canvas(layout, top)
     box = cell.dbbox()
     wiring = extent(layout, cell, ["Metal1", "Metal2", "Metal3", "Metal4"])
 
     # sensing core below, reference core above, both upright
-    guard_bottom = core.snap(box.top + GUARD_GAP)
+    guard_bottom = prims.snap(box.top + GUARD_GAP)
     guard_top = guard_bottom + GUARD_WIDTH
-    pitch = core.snap(guard_top + GUARD_GAP - box.bottom)
+    pitch = prims.snap(guard_top + GUARD_GAP - box.bottom)
     channels = {"s": 0.0, "r": pitch}
     for y in channels.values():
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0.0, y)))
 
     # guard across the full width
-    core.tap_strip(draw, box.left + 0.05, box.right - 0.05, guard_bottom, guard_top, well=False)
+    prims.tap_strip(draw, box.left + 0.05, box.right - 0.05, guard_bottom, guard_top, well=False)
     port(draw, 1, "vss", 0.0, (guard_bottom + guard_top) / 2)
 
     # A grounded wall on every metal over the guard ends the field lines
@@ -73,7 +74,7 @@ def main():
     # whose gates would otherwise take the other channel's swing.
     middle = (guard_bottom + guard_top) / 2
     for level in range(2, 7):
-        draw.box(core.METAL[level], box.left + 0.05, guard_bottom, box.right - 0.05, guard_top)
+        draw.box(prims.METAL[level], box.left + 0.05, guard_bottom, box.right - 0.05, guard_top)
     x = box.left + 1.0
     while x < box.right - 1.0:
         draw.stack(x, middle, 1, 6)
@@ -82,7 +83,7 @@ def main():
     # The straps run outside the cores' wiring, on Metal1 from the guard to
     # each core's vss rail, where they meet the rail's outer ends.
     level, rail = labels["vss"]
-    rail_ends = piece(layout, cell, core.METAL[level], rail)
+    rail_ends = piece(layout, cell, prims.METAL[level], rail)
     for sign in (-1, 1):
         inner = sign * (max(-wiring.left, wiring.right) + STRAP_GAP)
         outer = inner + sign * STRAP_WIDTH

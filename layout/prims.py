@@ -285,6 +285,7 @@ class Mim:
         self.mim = pya.DBox(x, y, x + w, y + l)
         self.plate = pya.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
         self.top_plate = pya.DBox(x + 0.18, y + 0.18, x + w - 0.18, y + l - 0.18)
+        self.top_metal = union(shape_boxes(draw.layout, device, "TopMetal1")).moved(snap(x), snap(y))
 
     def top(self, side, along):
         # TopMetal1 tab out of the top plate to a Metal4 landing; returns it
@@ -319,12 +320,14 @@ class Mim:
 
 
 # ---------------------------------------------------------------------------
-# Poly resistor
+# Poly resistors
 # ---------------------------------------------------------------------------
 class Rppd:
     # body vertical; ends[0] below, ends[1] above, as Metal1 boxes in the parent
+    KIND = "rppd"
+
     def __init__(self, draw, size, x, y, rotation=0):
-        device = pcell(draw.layout, "rppd", w=size["w"], l=size["l"], b=int(size.get("b", "0")))
+        device = pcell(draw.layout, self.KIND, w=size["w"], l=size["l"], b=int(size.get("b", "0")))
         heads = shape_boxes(draw.layout, device, "Metal1")
         trans = pya.DTrans(rotation, False, snap(x), snap(y))
         draw.cell.insert(pya.DCellInstArray(device.cell_index(), trans))
@@ -332,3 +335,6 @@ class Rppd:
         self.ends = [heads[0], heads[-1]]
         self.bbox = device.dbbox().transformed(trans)
 
+
+class Rhigh(Rppd):
+    KIND = "rhigh"

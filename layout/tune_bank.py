@@ -20,7 +20,9 @@ BANK_CLEAR  = 1.0       # gate tracks to the substrate ring
 # Coupling capacitors below the ring, mirrored about the bank centre
 MIM_ROW     = ["xc_2p", "xc_1p", "xc_0p", "xc_0n", "xc_1n", "xc_2n"]
 MIM_GAP     = 1.0
-GATE_PITCH  = 0.6       # gate tracks beside the row
+MIM_SPLIT   = 4.0
+GATE_LEVEL  = 3         # gate tracks beside the row
+GATE_PITCH  = 0.6
 GATE_WIDTH  = 0.2
 PIN_CLEAR   = 2.5       # gate riser to pin line
 RES_PITCH   = 1.5       # rhigh rows
@@ -80,11 +82,13 @@ def build_tune_bank(layout, sizes, top, feeds, vddi, vss_y):
     mos = row[0]["mos"]
     active_h = mos.active.height()
     bar = mos.gate.top - mos.active.top
+    # The widest group's track runs nearest the row, and the single unit's
+    # short track keeps the two long ones apart.
     track = {}
-    for k, net in enumerate(sides["p"]):
-        track[net] = active_h + bar + 0.45 + k * GATE_PITCH
-    for k, net in enumerate(sides["n"]):
-        track[net] = -bar - 0.45 - k * GATE_PITCH
+    for side, sign, start in (("p", 1, active_h + bar + 0.45), ("n", -1, -bar - 0.45)):
+        nets = sorted(sides[side], key=lambda net: -sum(unit["gate"] == net for unit in row))
+        for k, net in enumerate([nets[0]] + nets[:0:-1]):
+            track[net] = start + sign * k * GATE_PITCH
     ring = (min(track.values()) - GATE_WIDTH / 2 - BANK_CLEAR - 0.5,
             max(track.values()) + GATE_WIDTH / 2 + BANK_CLEAR)
 
@@ -119,7 +123,7 @@ def build_tune_bank(layout, sizes, top, feeds, vddi, vss_y):
         y = track[unit["gate"]]
         gate = placed.gate
         draw.box("Metal1", x - 0.15, min(gate.bottom, y), x + 0.15, max(gate.top, y))
-        draw.stack(x, y, 1, 2)
+        draw.stack(x, y, 1, GATE_LEVEL)
         spans[unit["gate"]].append(x)
         unit["x"], unit["strap"] = x, placed.strap
     left = row[0]["x"] - mos.width / 2
@@ -171,13 +175,15 @@ def build_tune_bank(layout, sizes, top, feeds, vddi, vss_y):
     rows_y = {k: snap(y_bias - 1.4 - k * RES_PITCH) for k in range(3)}
     plate_top = snap(rows_y[2] - 1.9)
 
-    # capacitors along one row, plate tops aligned
+    # Capacitors along one row with their plate tops aligned. The two sides
+    # stand further apart, since the p and n top plates swing in antiphase.
     widths = [microns(size(name)["w"]) + 1.2 for name in MIM_ROW]
-    cursor = -(sum(widths) + MIM_GAP * (len(widths) - 1)) / 2
-    for name, width in zip(MIM_ROW, widths):
+    gaps = [MIM_SPLIT if k == len(MIM_ROW) // 2 - 1 else MIM_GAP for k in range(len(MIM_ROW) - 1)] + [0]
+    cursor = -(sum(widths) + sum(gaps)) / 2
+    for name, width, gap in zip(MIM_ROW, widths, gaps):
         params = size(name)
         caps[name]["mim"] = Mim(draw, params, cursor + 0.6, plate_top - 0.6 - microns(params["l"]))
-        cursor += width + MIM_GAP
+        cursor += width + gap
 
     far = []
     for name in MIM_ROW:
@@ -195,7 +201,7 @@ def build_tune_bank(layout, sizes, top, feeds, vddi, vss_y):
         x = snap(min(max(x, reach[0]), reach[1]))
         landing = mim.top("up", x)
         draw.wire(4, x, landing.y, x, track[cap["gate"]])
-        draw.stack(x, track[cap["gate"]], 2, 4)
+        draw.stack(x, track[cap["gate"]], GATE_LEVEL, 4)
         spans[cap["gate"]].append(x)
 
         # gate resistor from the riser outwards
@@ -213,8 +219,8 @@ def build_tune_bank(layout, sizes, top, feeds, vddi, vss_y):
         draw.stack(snap(near.center().x), snap(near.center().y), 1, 4)
         far.append(pya.DPoint(snap(outer.center().x), snap(outer.center().y)))
     for net in sides["p"] + sides["n"]:
-        draw.wire(2, min(spans[net]), track[net], max(spans[net]), track[net], GATE_WIDTH)
-        draw.label(2, net, min(spans[net]), track[net])
+        draw.wire(GATE_LEVEL, min(spans[net]), track[net], max(spans[net]), track[net], GATE_WIDTH)
+        draw.label(GATE_LEVEL, net, min(spans[net]), track[net])
 
     # pins down to the bottom plates in the top margin
     y_pin = snap(plate_top - 0.3)

@@ -384,25 +384,77 @@ def push(folder):
 
 
 TUNE_CODES = (0, 7)
+TUNE_COLUMNS = ["vd", "idd", "supply", "clkp", "clkn", "gc0p", "gc0n", "gc1p", "gc1n", "gc2p", "gc2n"]
+
+
+def tune_ac_pull(folder, code):
+    """Small-signal pull of one code, from the .ac run of the same deck."""
+    table = read_table(os.path.join(folder, f"tune_ac{code}.dat"), ["z_re", "z_im"])
+    fosc, resistance, k, share = oscillation_point(table["scale"], table["z_re"] + 1j * table["z_im"])
+    return pull_ppm(fosc)
 
 
 def tune_steady(folder):
-    """Large-signal tuning range between the lightest and the heaviest code."""
+    """Large-signal range, duty and gate voltage at the lightest and the heaviest code."""
+    ac = {code: tune_ac_pull(folder, code) for code in TUNE_CODES}
+    lightest, heaviest = TUNE_CODES
+    figures = {"ac_range_ppm": ac[lightest] - ac[heaviest]}
+    if figures["ac_range_ppm"] <= 0.0:
+        raise MeasureError(f"code {heaviest} pulls {-figures['ac_range_ppm']:.1f} ppm above code {lightest} in .ac")
+
     pulls = {}
-    ripple = {}
     for code in TUNE_CODES:
-        last = settled_record(os.path.join(folder, f"tune_code{code}.dat"), ["vd", "idd"])
-        if last is not None:
-            pulls[code] = pull_ppm(frequency(last["scale"], last["vd"]))
-            ripple[code] = idd_2f0(last)
-    figures = {}
-    if len(pulls) == len(TUNE_CODES):
-        figures["range_ppm"] = pulls[TUNE_CODES[0]] - pulls[TUNE_CODES[-1]]
-    for code in pulls:
+        last = settled_record(os.path.join(folder, f"tune_code{code}.dat"), TUNE_COLUMNS)
+        if last is None:
+            continue
+        pulls[code] = pull_ppm(frequency(last["scale"], last["vd"]))
+        supply = time_average(last["scale"], last["supply"])
+        duties = [duty_cycle(last["scale"], last[name], supply / 2) for name in ("clkp", "clkn")]
         figures[f"pull_code{code}_ppm"] = pulls[code]
-    for code in ripple:
-        figures[f"idd_2f0_code{code}_ma"] = 1e3 * ripple[code]
+        figures[f"duty_code{code}_pct"] = max(duties, key=lambda duty: abs(duty - 50.0))
+        figures[f"idd_2f0_code{code}_ma"] = 1e3 * idd_2f0(last)
+        gate = max(np.max(last[name]) for name in TUNE_COLUMNS[5:])
+        if code == heaviest:
+            figures["gate_peak_v"] = gate
+        else:
+            figures["off_gate_peak_v"] = gate
+
+    if len(pulls) == len(TUNE_CODES):
+        figures["range_ppm"] = pulls[lightest] - pulls[heaviest]
+        figures["range_ratio"] = figures["range_ppm"] / figures["ac_range_ppm"]
     return figures
+
+
+FULL_SWING = 0.9
+
+
+def full_swing_amplitude(time, pin, clock, supply):
+    """Smallest pin amplitude from which every later cycle swings the clock to 90 % of the supply."""
+    period = 1.0 / 1.92e9
+    edges = np.arange(time[0], time[-1] - period, period)
+    amplitudes = []
+    full = []
+    for start in edges:
+        inside = (time >= start) & (time < start + period)
+        if np.count_nonzero(inside) < 8:
+            raise MeasureError(f"cycle at {1e9 * start:.2f} ns holds too few points")
+        amplitudes.append(np.ptp(pin[inside]) / 2)
+        full.append(np.ptp(clock[inside]) >= FULL_SWING * np.mean(supply[inside]))
+    full = np.array(full)
+    if not full[-1]:
+        raise MeasureError("the clock never reaches full swing")
+    first = len(full) - np.argmin(full[::-1]) if not full.all() else 0
+    return amplitudes[first]
+
+
+def buffer_drive(folder):
+    table = read_table(os.path.join(folder, "buffer_drive.dat"),
+                       ["supply", "osc_pin", "osc_clk", "drv_pin", "drv_clk"])
+    time = table["scale"]
+    return {
+        "resonator_full_swing_mv": 1e3 * full_swing_amplitude(time, table["osc_pin"], table["osc_clk"], table["supply"]),
+        "driven_full_swing_mv": 1e3 * full_swing_amplitude(time, table["drv_pin"], table["drv_clk"], table["supply"]),
+    }
 
 
 KICK_END = 21.1e-9
@@ -720,6 +772,7 @@ def coupling(folder):
 
 
 BENCHES = {
+    "buffer_drive": buffer_drive,
     "negres": negres,
     "tune": tune,
     "loops": loops,

@@ -43,22 +43,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac lin 2201 1.85g 1.96g
-let z0_re = real(v(p0) - v(n0))
-let z0_im = imag(v(p0) - v(n0))
-let z1_re = real(v(p1) - v(n1))
-let z1_im = imag(v(p1) - v(n1))
-let z2_re = real(v(p2) - v(n2))
-let z2_im = imag(v(p2) - v(n2))
-let z3_re = real(v(p3) - v(n3))
-let z3_im = imag(v(p3) - v(n3))
-let z4_re = real(v(p4) - v(n4))
-let z4_im = imag(v(p4) - v(n4))
-let z5_re = real(v(p5) - v(n5))
-let z5_im = imag(v(p5) - v(n5))
-let z6_re = real(v(p6) - v(n6))
-let z6_im = imag(v(p6) - v(n6))
-let z7_re = real(v(p7) - v(n7))
-let z7_im = imag(v(p7) - v(n7))
-wrdata tune.dat z0_re z0_im z1_re z1_im z2_re z2_im z3_re z3_im z4_re z4_im z5_re z5_im z6_re z6_im z7_re z7_im
+
+* load of each copy, code 0 first
+set columns = ( )
+foreach code 0 1 2 3 4 5 6 7
+  let z{$code}_re = real(v(p{$code}) - v(n{$code}))
+  let z{$code}_im = imag(v(p{$code}) - v(n{$code}))
+  set columns = ( $columns z{$code}_re z{$code}_im )
+end
+wrdata tune.dat $columns
 .endc
 .end

@@ -1,9 +1,11 @@
-* tune_steady.sp   steady oscillation at the lightest and heaviest tune code
+* tune_steady.sp   lightest and heaviest tune code, small and large signal
 * ---------------------------------------------------------------------------
-* Two steady runs as in the steady bench, at code 0 and at code 7, each
-* from the IP's own operating point with the motional branch charged. Each
-* goes on in windows of 50 ns until its swing has settled and writes its
-* last 100 ns, over which its pull and supply current are taken.
+* At code 0 and at code 7 the same circuit runs twice. First an .ac run
+* with the motional branch opened and a test current across the pins, as in
+* the tune bench, gives that code's small-signal pull. Then a steady run as
+* in the steady bench, from the IP's own operating point with the motional
+* branch charged, goes on in windows of 50 ns until its swing has settled
+* and writes its last 100 ns.
 * ---------------------------------------------------------------------------
 
 .include cells/daubar.spice
@@ -24,10 +26,14 @@ xcode   tune0 tune1 tune2 vdd  tune_code  code={code}
 * oscillator, resonator and counter loads
 xdut    vdd 0 pd range tune0 tune1 tune2 res_p res_n clk_p clk_n  daubar
 xres    res_p res_n  mbvd  i_start={i_start}
+itest   res_n res_p  dc 0 ac 1
 cl_p    clk_p 0 50f
 cl_n    clk_n 0 50f
 
-.save v(res_p) v(res_n) i(vdd)
+.save v(vdd) i(vdd) v(res_p) v(res_n) v(clk_p) v(clk_n)
+.save v(xdut.xcore.xtune.gate0_p) v(xdut.xcore.xtune.gate0_n) v(xdut.xcore.xtune.control0)
+.save v(xdut.xcore.xtune.gate1_p) v(xdut.xcore.xtune.gate1_n) v(xdut.xcore.xtune.control1)
+.save v(xdut.xcore.xtune.gate2_p) v(xdut.xcore.xtune.gate2_n) v(xdut.xcore.xtune.control2)
 
 .control
 set num_threads=1
@@ -38,14 +44,12 @@ set wr_vecnames
 let span  = 50n
 let most  = 8
 let tstop = most*span
+let windows = 0
+let next    = 0
 
 * The first check is at 150 ns, so that the record never holds the first
 * 50 ns, where the pair's own bias is still starting. That start moves the
 * pull by over 10 ppm where the swing already agrees within 1 %.
-
-* The swings of each window come from slices of the data, not from meas,
-* which would print each window's value as a figure and keep an old value
-* where it failed.
 
 * ---------------------------------------------------------------------------
 * code 0, the lightest load, then code 7, the heaviest
@@ -53,6 +57,16 @@ let tstop = most*span
 foreach setting 0 7
   alterparam code = $setting
   reset
+
+  * small signal, motional branch open
+  alter @r.xres.rm[resistance] = 1e12
+  ac lin 2201 1.85g 1.96g
+  let z_re = real(v(res_p) - v(res_n))
+  let z_im = imag(v(res_p) - v(res_n))
+  wrdata tune_ac{$setting}.dat z_re z_im
+  reset
+
+  * large signal
   let windows = 3
   let next    = windows*span
   stop when time > $&next
@@ -82,12 +96,22 @@ foreach setting 0 7
   let first = count - 1 - floor(count*mean(time ge (tend - 2*span)) + 0.5)
   let last  = count - 1
 
+  * gate to channel of each bit, pin p then pin n
   setplot new
-  let time = {$run}.time[{$run}.first, {$run}.last]
-  let vd   = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
-  let idd  = -{$run}.i(vdd)[{$run}.first, {$run}.last]
+  let time   = {$run}.time[{$run}.first, {$run}.last]
+  let vd     = {$run}.v(res_p)[{$run}.first, {$run}.last] - {$run}.v(res_n)[{$run}.first, {$run}.last]
+  let idd    = -{$run}.i(vdd)[{$run}.first, {$run}.last]
+  let supply = {$run}.v(vdd)[{$run}.first, {$run}.last]
+  let clkp   = {$run}.v(clk_p)[{$run}.first, {$run}.last]
+  let clkn   = {$run}.v(clk_n)[{$run}.first, {$run}.last]
+  let gc0p   = {$run}.v(xdut.xcore.xtune.gate0_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control0)[{$run}.first, {$run}.last]
+  let gc0n   = {$run}.v(xdut.xcore.xtune.gate0_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control0)[{$run}.first, {$run}.last]
+  let gc1p   = {$run}.v(xdut.xcore.xtune.gate1_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control1)[{$run}.first, {$run}.last]
+  let gc1n   = {$run}.v(xdut.xcore.xtune.gate1_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control1)[{$run}.first, {$run}.last]
+  let gc2p   = {$run}.v(xdut.xcore.xtune.gate2_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control2)[{$run}.first, {$run}.last]
+  let gc2n   = {$run}.v(xdut.xcore.xtune.gate2_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control2)[{$run}.first, {$run}.last]
   setscale time
-  wrdata tune_code{$setting}.dat vd idd
+  wrdata tune_code{$setting}.dat vd idd supply clkp clkn gc0p gc0n gc1p gc1n gc2p gc2n
 end
 .endc
 .end

@@ -632,13 +632,31 @@ def test_tune_needs_every_code(tmp_path, monkeypatch):
 
 # tune_steady bench
 # ---------------------------------------------------------------------------
-def write_tune_run(folder, code, ratio, ripple, growth_time=None):
+def write_tune_ac(folder, code, unit):
+    """The .ac load of one code of an even bank, as the deck writes it."""
+    freq = np.linspace(1.85e9, 1.96e9, 2201)
+    load = bank_loads(freq, unit)[code]
+    write_table(str(folder / f"tune_ac{code}.dat"), ["z_re", "z_im"], [freq, load.real, load.imag])
+
+
+def write_tune_run(folder, code, ratio, ripple, growth_time=None, duty=50.0, gate=1.1):
     time = uneven_time(330e-9, start=230e-9, seed=code + 11)
     phase = 2 * math.pi * measure.FS * ratio * time
     envelope = 1.0 if growth_time is None else np.exp((time - 230e-9) / growth_time)
     vd = 0.7 * envelope * np.sin(phase)
     idd = 1.8e-3 + 0.3e-3 * np.sin(phase + 0.2) + ripple * np.cos(2 * phase + 1.1)
-    write_table(str(folder / f"tune_code{code}.dat"), ["vd", "idd"], [time, vd, idd])
+    supply = np.full_like(time, 1.2)
+    clock = square(time * measure.FS * ratio / F_TEST, duty)
+    gates = [gate - 0.25 + 0.25 * np.sin(phase + sign * math.pi / 2) - 0.01 * bit
+             for bit in range(3) for sign in (1, -1)]
+    names = measure.TUNE_COLUMNS
+    write_table(str(folder / f"tune_code{code}.dat"), names, [time, vd, idd, supply, clock, clock] + gates)
+
+
+def write_tune_bench(folder, ratios=(1.0225, 1.0205), ripples=(0.12e-3, 0.05e-3), options=None):
+    for code, ratio, ripple in zip(measure.TUNE_CODES, ratios, ripples):
+        write_tune_ac(folder, code, 5.3e-15)
+        write_tune_run(folder, code, ratio, ripple, **(options or {}).get(code, {}))
 
 
 def run_tune(tmp_path, monkeypatch, capsys):
@@ -650,8 +668,7 @@ def run_tune(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("ratios", [(1.0225, 1.0205), (1.0205, 1.0225)])
 def test_tune_range_is_code0_minus_code7(tmp_path, monkeypatch, capsys, ratios):
-    write_tune_run(tmp_path, 0, ratios[0], 0.12e-3)
-    write_tune_run(tmp_path, 7, ratios[1], 0.05e-3)
+    write_tune_bench(tmp_path, ratios)
     code, printed = run_tune(tmp_path, monkeypatch, capsys)
     assert code == 0
     assert printed["pull_code0_ppm"] == pytest.approx(1e6 * (ratios[0] - 1), abs=1.0)
@@ -662,22 +679,52 @@ def test_tune_range_is_code0_minus_code7(tmp_path, monkeypatch, capsys, ratios):
     assert printed["idd_2f0_code7_ma"] == pytest.approx(0.05, rel=5e-3)
 
 
-def test_tune_code_that_has_not_settled_prints_no_figures(tmp_path, monkeypatch, capsys):
-    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
-    write_tune_run(tmp_path, 7, 1.0205, 0.05e-3, growth_time=2e-6)
+def test_tune_ratio_is_steady_range_over_ac_range(tmp_path, monkeypatch, capsys):
+    write_tune_bench(tmp_path)
     code, printed = run_tune(tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert set(printed) == {"pull_code0_ppm", "idd_2f0_code0_ma"}
+    freq = np.linspace(1.85e9, 1.96e9, 2201)
+    loads = bank_loads(freq, 5.3e-15)
+    ac = [measure.oscillation_point(freq, loads[code])[0] for code in measure.TUNE_CODES]
+    ac_range = measure.pull_ppm(ac[0]) - measure.pull_ppm(ac[1])
+    assert printed["ac_range_ppm"] == pytest.approx(ac_range, rel=1e-6)
+    assert printed["range_ratio"] == pytest.approx(printed["range_ppm"] / ac_range, rel=1e-6)
+
+
+def test_tune_duty_and_gate_peak(tmp_path, monkeypatch, capsys):
+    write_tune_bench(tmp_path, options={0: {"duty": 47.0, "gate": -0.1}, 7: {"duty": 53.5, "gate": 1.1}})
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert printed["duty_code0_pct"] == pytest.approx(47.0, abs=0.1)
+    assert printed["duty_code7_pct"] == pytest.approx(53.5, abs=0.1)
+    assert printed["gate_peak_v"] == pytest.approx(1.1, abs=2e-3)
+    assert printed["off_gate_peak_v"] == pytest.approx(-0.1, abs=2e-3)
+
+
+def test_tune_code_that_has_not_settled_prints_no_figures(tmp_path, monkeypatch, capsys):
+    write_tune_bench(tmp_path, options={7: {"growth_time": 2e-6}})
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert set(printed) == {"ac_range_ppm", "pull_code0_ppm", "duty_code0_pct", "idd_2f0_code0_ma",
+                            "off_gate_peak_v"}
 
 
 def test_tune_without_a_code_fails(tmp_path, monkeypatch, capsys):
-    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
+    write_tune_bench(tmp_path)
+    (tmp_path / "tune_code7.dat").unlink()
+    code, printed = run_tune(tmp_path, monkeypatch, capsys)
+    assert code == 1 and printed == {}
+
+
+def test_tune_without_its_ac_run_fails(tmp_path, monkeypatch, capsys):
+    write_tune_bench(tmp_path)
+    (tmp_path / "tune_ac7.dat").unlink()
     code, printed = run_tune(tmp_path, monkeypatch, capsys)
     assert code == 1 and printed == {}
 
 
 def test_tune_without_supply_current_fails(tmp_path, monkeypatch, capsys):
-    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
+    write_tune_bench(tmp_path)
     time = uneven_time(330e-9, start=230e-9)
     write_table(str(tmp_path / "tune_code7.dat"), ["vd"], [time, 0.7 * np.sin(2 * math.pi * F_TEST * time)])
     code, printed = run_tune(tmp_path, monkeypatch, capsys)
@@ -685,8 +732,7 @@ def test_tune_without_supply_current_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_tune_from_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
-    write_tune_run(tmp_path, 0, 1.0225, 0.12e-3)
-    write_tune_run(tmp_path, 7, 1.0205, 0.05e-3)
+    write_tune_bench(tmp_path)
     lines = (tmp_path / "tune_code7.dat").read_text().splitlines()
     lines[len(lines) // 2] = lines[len(lines) // 2].replace("e-", "x-", 1)
     (tmp_path / "tune_code7.dat").write_text("\n".join(lines) + "\n")

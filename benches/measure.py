@@ -579,6 +579,7 @@ def loops(folder):
     for name, figure in LOOPS.items():
         figures[figure] = phase_margin_deg(freq, loop[name])
     figures["pm_deg"] = min(figures[figure] for figure in LOOPS.values())
+    figures["pm_regulator_deg"] = min(figures["pm_vddi_1v08_deg"], figures["pm_vddi_1v32_deg"])
     return figures
 
 

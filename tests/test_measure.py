@@ -526,6 +526,8 @@ def test_loops_take_the_worst_margin(tmp_path, monkeypatch, capsys, worst):
     assert printed["pm_deg"] == pytest.approx(expected, abs=0.5)
     others = [printed[figure] for name, figure in measure.LOOPS.items() if name not in (worst, "ref")]
     assert min(others) == pytest.approx(two_pole_margin(30.0, 1e6, 2e8), abs=0.5)
+    regulator = expected if worst.startswith("vddi") else two_pole_margin(30.0, 1e6, 2e8)
+    assert printed["pm_regulator_deg"] == pytest.approx(regulator, abs=0.5)
     assert printed["pm_ref_deg"] == 180.0
     assert printed["ref_margin_db"] == pytest.approx(-20 * math.log10(0.4), abs=0.01)
     assert printed["latch_margin_db"] == pytest.approx(-20 * math.log10(0.5 * 1e9 / 1.1e9), abs=0.05)

@@ -7,7 +7,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import core as prims
+import prims
 
 SCHEMATICS = ["cells/header.spice"]
 GDS_OUT    = "build/gds/daubar_header.gds"

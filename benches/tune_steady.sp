@@ -31,9 +31,10 @@ cl_p    clk_p 0 50f
 cl_n    clk_n 0 50f
 
 .save v(vdd) i(vdd) v(res_p) v(res_n) v(clk_p) v(clk_n)
-.save v(xdut.xcore.xtune.gate0_p) v(xdut.xcore.xtune.gate0_n) v(xdut.xcore.xtune.control0)
-.save v(xdut.xcore.xtune.gate1_p) v(xdut.xcore.xtune.gate1_n) v(xdut.xcore.xtune.control1)
-.save v(xdut.xcore.xtune.gate2_p) v(xdut.xcore.xtune.gate2_n) v(xdut.xcore.xtune.control2)
+* The core is extracted flat, so the bank's nets are named xtune_ there.
+.save v(xdut.xcore.xtune_gate0_p) v(xdut.xcore.xtune_gate0_n) v(xdut.xcore.xtune_control0)
+.save v(xdut.xcore.xtune_gate1_p) v(xdut.xcore.xtune_gate1_n) v(xdut.xcore.xtune_control1)
+.save v(xdut.xcore.xtune_gate2_p) v(xdut.xcore.xtune_gate2_n) v(xdut.xcore.xtune_control2)
 
 .control
 set num_threads=1
@@ -104,12 +105,12 @@ foreach setting 0 7
   let supply = {$run}.v(vdd)[{$run}.first, {$run}.last]
   let clkp   = {$run}.v(clk_p)[{$run}.first, {$run}.last]
   let clkn   = {$run}.v(clk_n)[{$run}.first, {$run}.last]
-  let gc0p   = {$run}.v(xdut.xcore.xtune.gate0_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control0)[{$run}.first, {$run}.last]
-  let gc0n   = {$run}.v(xdut.xcore.xtune.gate0_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control0)[{$run}.first, {$run}.last]
-  let gc1p   = {$run}.v(xdut.xcore.xtune.gate1_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control1)[{$run}.first, {$run}.last]
-  let gc1n   = {$run}.v(xdut.xcore.xtune.gate1_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control1)[{$run}.first, {$run}.last]
-  let gc2p   = {$run}.v(xdut.xcore.xtune.gate2_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control2)[{$run}.first, {$run}.last]
-  let gc2n   = {$run}.v(xdut.xcore.xtune.gate2_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune.control2)[{$run}.first, {$run}.last]
+  let gc0p   = {$run}.v(xdut.xcore.xtune_gate0_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune_control0)[{$run}.first, {$run}.last]
+  let gc0n   = {$run}.v(xdut.xcore.xtune_gate0_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune_control0)[{$run}.first, {$run}.last]
+  let gc1p   = {$run}.v(xdut.xcore.xtune_gate1_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune_control1)[{$run}.first, {$run}.last]
+  let gc1n   = {$run}.v(xdut.xcore.xtune_gate1_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune_control1)[{$run}.first, {$run}.last]
+  let gc2p   = {$run}.v(xdut.xcore.xtune_gate2_p)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune_control2)[{$run}.first, {$run}.last]
+  let gc2n   = {$run}.v(xdut.xcore.xtune_gate2_n)[{$run}.first, {$run}.last] - {$run}.v(xdut.xcore.xtune_control2)[{$run}.first, {$run}.last]
   setscale time
   wrdata tune_code{$setting}.dat vd idd supply clkp clkn gc0p gc0n gc1p gc1n gc2p gc2n
 end

@@ -7,13 +7,23 @@
 * ---------------------------------------------------------------------------
 * beta multiplier
 * ---------------------------------------------------------------------------
-* gm of xmn_ref1 follows 1/R of xr_ref, an rppd of the same kind as Rb, so
-* the pair's Gside Rb holds better over corners than with a fixed current.
-xmn_ref1  ref_n   ref_n   vss      vss  sg13_lv_nmos  w=5u   l=0.5u  ng=5   $ moderate inversion
-xmn_ref2  ref_d   ref_n   ref_leg  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=40  $ K = 8
+* gm of xmn_ref1 follows 1/R of the xr_ref legs, rppd of the same kind,
+* width and orientation as Rb, so the pair's Gside Rb holds better over
+* corners than with a fixed current. Each leg is its own instance, because
+* the two heads of every leg add 70 ohm that one long resistor would not
+* show. Legs of Rb's own length (fourteen of 1.5 um) lowered the current by
+* 6 percent at slow_cold_low_rc through the heads' temperature coefficient,
+* so six longer legs hold it within 2 percent of the single resistor's.
+xmn_ref1  ref_n   ref_n   vss      vss  sg13_lv_nmos  w=5u   l=0.5u  ng=1  $ one 5 um unit finger, moderate inversion
+xmn_ref2  ref_d   ref_n   ref_leg  vss  sg13_lv_nmos  w=40u  l=0.5u  ng=8  $ K = 8 unit fingers, four on each side of xmn_ref1
 xmp_ref1  ref_n   bias_p  vdd      vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=1  $ 1:1 mirror
 xmp_ref2  bias_p  bias_p  vdd      vdd  sg13_lv_pmos  w=2u   l=0.5u  ng=1
-xr_ref    ref_leg vss     vss      rppd  w=1u  l=24u  $ 6.2 kohm: 15 uA at typical in the low range
+xr_ref1   ref_leg leg1    vss      rppd  w=1u  l=3.775u  $ 6.27 kohm in all: 15 uA at typical in the low range
+xr_ref2   leg1    leg2    vss      rppd  w=1u  l=3.775u
+xr_ref3   leg2    leg3    vss      rppd  w=1u  l=3.775u
+xr_ref4   leg3    leg4    vss      rppd  w=1u  l=3.775u
+xr_ref5   leg4    leg5    vss      rppd  w=1u  l=3.775u
+xr_ref6   leg5    vss     vss      rppd  w=1u  l=3.775u
 
 * ---------------------------------------------------------------------------
 * start-up

@@ -59,13 +59,13 @@ signoff: setup layout
 	echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending; \
 	exit $$status
 
-# drawn core and two-channel cell, rebuilt from the schematic sizes on every
-# call. The kit's PCell library writes fixed file names into the temporary
-# folder, so two layouts drawn at once (the faults' builds) collide; each
-# run gets its own.
+# drawn core, two-channel cell and bias block, rebuilt from the schematic
+# sizes on every call. The kit's PCell library writes fixed file names into
+# the temporary folder, so two layouts drawn at once (the faults' builds)
+# collide; each run gets its own.
 layout:
 	@mkdir -p build
-	for script in layout/core.py layout/dual.py; do \
+	for script in layout/core.py layout/dual.py layout/bias.py; do \
 	  tmp=$$(mktemp -d "$$PWD/build/klayout.XXXXXX"); \
 	  TMPDIR=$$tmp $(KLAYOUT) -zz -r $$script; status=$$?; rm -rf "$$tmp"; \
 	  test $$status -eq 0 || exit $$status; \

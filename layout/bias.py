@@ -16,7 +16,7 @@ SUBCKT     = "daubar_bias"
 
 UNIT_GAP    = 0.6     # matched units and their dummies
 GROUP_GAP   = 5.0     # start-up group away from the matched rows
-DEVICE_GAP  = 1.8     # start-up devices, room for a source riser between
+DEVICE_GAP  = 1.2     # start-up devices, room for a source riser between
 RAIL_DROP   = 0.9     # active edge to the rail
 SHORT_STUB  = 0.3     # sources that are no rail end in a bar this far out
 TRACK_PITCH = 0.8
@@ -27,14 +27,14 @@ LEG_GAP     = 1.5     # between leg columns and beside the rows
 LEG_DROP    = 1.2     # rail to the lowest leg
 
 # channel tracks, bottom to top
-TRACKS = ["vss", "ref_d", "ref_n", "kick", "pd", "pd_b", "bias_p", "kick_src"]
+TRACKS = ["kick", "ref_n", "ref_d", "pd", "pd_b", "bias_p", "vss", "kick_src"]
 
 # Rows left to right. xmn_ref2 is drawn as two halves about xmn_ref1, and
 # None stands for a dummy of the matched unit beside it.
 MATCHED_N = [None, "xmn_ref2", "xmn_ref1", "xmn_ref2", None]
 MATCHED_P = [None, "xmp_ref1", "xmp_ref2", None]
-STARTUP_N = ["xmn_pdi", "xmn_off", "xmn_kick_pd", "xmn_kick_off", "xmn_kick", "xmn_stack"]
-STARTUP_P = ["xmp_pdi", "xmp_off", "xmp_kick_pd", "xmp_kick"]
+STARTUP_N = ["xmn_pdi", "xmn_off", "xmn_stack", "xmn_kick_pd", "xmn_kick_off", "xmn_kick"]
+STARTUP_P = ["xmp_kick", "xmp_kick_pd", "xmp_off", "xmp_pdi"]
 
 
 def build_bias(layout, sizes):
@@ -154,7 +154,7 @@ def build_bias(layout, sizes):
         riser(net["g"], x_gate, gate_bar(device, x_gate), 1)
         if not rail_net(device.name):
             bar = source_bar(device)
-            x_source = prims.snap(device.active.left - DEVICE_GAP / 2)
+            x_source = prims.snap(min(device.active.left - DEVICE_GAP / 2, x_gate - RISER_PITCH))
             y_source = bar.center().y
             draw.box("Metal1", x_source - 0.15, bar.bottom, bar.left, bar.top)
             riser(net["s"], x_source, y_source, 1)

@@ -18,10 +18,12 @@ the pull by a three-bit code, about 90 ppm a step, so that a reference
 channel can be set apart from the sensing channel and a part's pull can be
 trimmed. Every bench holds the code at 4, mid-scale. The pair, the range
 bank, the tuning bank and both buffers are drawn as one core cell, and every
-row runs on its extracted netlist. The bias block and the header stay schematic. A
-Python model (model/) predicts the pull, the swing and a phase-noise estimate
-from block-level figures of the same netlists, and the datasheet is in
-doc/datasheet.rst.
+row runs on its extracted netlist. The bias block is drawn as a leaf cell of
+its own, which the single channel's rows read extracted, while the header
+stays schematic and the two-channel cell still includes both blocks as
+schematics. A Python model (model/) predicts the pull, the swing and a
+phase-noise estimate from block-level figures of the same netlists, and the
+datasheet is in doc/datasheet.rst.
 
 A gas sensor reads mass as the difference between a sensing channel S and a
 reference channel R with an uncoated resonator. The two-channel cell
@@ -65,7 +67,7 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 | tuning bank | cells/tune_bank.spice | daubar_tune_bank | res_p res_n tune0 tune1 tune2 vddi vss | in the core |
 | buffer | cells/buffer.spice | daubar_buffer | in out pd vddb vss | twice in the core, in mirror |
 | core | cells/core.spice | daubar_core | res_p res_n clk_p clk_n range tune0 tune1 tune2 ref_leg pd vddi vddb vss | yes, layout/core.py |
-| bias | cells/bias.spice | daubar_bias | vdd pd ref_leg bias_p vss | no |
+| bias | cells/bias.spice | daubar_bias | vdd pd ref_leg bias_p vss | yes, layout/bias.py |
 | header | cells/header.spice | daubar_header | vdd pd bias_p vddi vddb vss | no |
 | top level | cells/daubar.spice | daubar | vdd vss pd range tune0 tune1 tune2 res_p res_n clk_p clk_n | no |
 | two cores | cells/dual_core.spice | daubar_dual_core | the ports of both cores, each with the suffix _s or _r, and vss | yes, layout/dual.py |

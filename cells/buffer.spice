@@ -19,9 +19,9 @@ xcf_sup  vdd_stage  vss                  cap_cmim                  w=50u   l=50u
 * ---------------------------------------------------------------------------
 * first feedback stage
 * ---------------------------------------------------------------------------
-* At slow_cold the buffer reaches full swing only from 0.225 V per pin
-* (0.25 V with bcs passives), because the self-biased inverters gain only
-* 1.2 to 2.9 at 1.92 GHz there. A 0.1 V pin leaves the output static.
+* At slow_cold_low_rc the clocks reach 90 % of vdd only from about 0.41 V
+* per pin, close to the settled swing there, whether the resonator or ideal
+* 1.92 GHz sources drive the pins.
 *
 * The stage's loop crosses over just above a supply resonance near 130 MHz
 * at fast_hot_high_rc, in which the first output inverter works through

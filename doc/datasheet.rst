@@ -238,25 +238,28 @@ by the bench's own measurement and is given for information.
 ==============
 
 The tuning bank holds seven varactor units in three binary-weighted groups,
-one unit for tune0, two for tune1 and four for tune2. A unit is an
-inversion-mode NMOS on each resonator pin, with its gate on the pin, its
-source and drain on the group's control node and its bulk at VSS. Both
-devices of a unit share the control node, where the differential signal
-cancels. Each bit drives its control node through one inverter on VDDI, so
-a high bit pulls the node to VSS and turns the channels on, and code 7 is
-the heaviest load and the lowest frequency. With a bit low the node sits at
-VDDI and only the overlap and depletion capacitance remain. VDDI, not vdd,
-supplies the inverters, so the bank's bias does not follow the supply.
+one unit for tune0, two for tune1 and four for tune2. For each bit and each
+resonator pin a MIM capacitor couples the pin onto a gate node, which an
+rhigh resistor of about 200 kohm holds at 0.8 VDDI from a decoupled divider.
+The bit's lv NMOS varactors have their gates on that node and their sources
+and drains on the bit's control node, which one inverter on VDDI drives. A
+high bit pulls the control node to VSS, so its varactors sit about 0.85 V
+into inversion and keep their oxide capacitance over the whole swing, and
+code 7 is the heaviest load and the lowest frequency. With a bit low the
+channel sits at VDDI, 0.2 V above the gate, and only the depletion and
+overlap capacitance remain. The coupling ratio of about 0.6 keeps an on
+varactor's gate within about 1.1 V of its channel. The charge returns to
+VSS and to the bias node, never to VDDI through a PMOS.
 
 An untrimmed part runs at code 4, mid-scale, and every characteristic of
 section 4 is taken there. The rows tune_range, tune_step_min, tune_step_max
 and negres_code7 come from the tune bench, which runs the negres method at
-all eight codes in one .ac run at every corner. A varactor that is on
-leaves inversion for part of each cycle while the pins swing, so its
-capacitance at the fundamental is smaller than the small-signal value. The
-rows tune_range_steady, tune_pull_code0 and tune_pull_code7 therefore come
-from steady runs at codes 0 and 7 at typical, which also give the supply
-current at 2 f0 at both codes.
+all eight codes in one .ac run at every corner. The tune_steady bench runs,
+at code 0 and at code 7, an .ac run with the motional branch opened and then
+a steady run of the same circuit, at typical and slow_cold_low_rc in both
+ranges. It gives the range in large signal and its ratio to the .ac range,
+the duty cycle at both codes, the largest gate-to-channel voltage of an on
+varactor and the supply current at 2 f0.
 
 The next table gives the bank's main figures at typical. They come from the
 |run| (|source|), except the equivalent capacitance, which compares the tune

@@ -463,3 +463,142 @@ Two smaller points were also taken. Two inverters in series would have put
 a high bit's control node at VDDI and made code 7 the lightest load, which
 the fix of R25 settles. The specification's supply-current rows bind one
 channel, and the current of two channels is reported beside them.
+
+8. Findings on the bank's linearity and the drawn leaves
+=======================================================
+
+The rebuilt tuning bank and the drawing of the bias block and the header
+were reviewed in the same way before either was built. R27 to R30 belong to
+the bank and R31 to the drawn leaves. All five are built, and the last
+column names the rows and runs that cover each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - A complementary unit (NMOS and PMOS varactors on the same pin)
+       cancels the second harmonic but is wholly on only within about
+       0.15 V of VM, so its capacitance at the fundamental still falls
+       with the swing, and both halves' overdrive follows VDDI, so their
+       VDDI sensitivities add.
+     - fails the range-ratio and pushing budgets
+     - The unit is AC-coupled through a MIM capacitor and held about
+       0.85 V into inversion when on, so its capacitance depends neither
+       on the swing nor on VDDI.
+     - rows tune_duty_code0, tune_duty_code7 and tune_range_ratio at
+       typical and slow_cold_low_rc in both ranges; pushing row
+   * - R28
+     - Each PMOS half of a complementary unit returns its charge to VDDI,
+       so a 2 f0 current the size of one half runs from VDDI to VSS
+       through the pins and reaches the shared supply at the slow corners.
+     - breaks the 2 f0 ripple and lock-range budgets
+     - Covered by R27. The chosen unit returns its charge to VSS and to
+       its own bias node.
+     - tune_steady's 2 f0 supply current at codes 0 and 7; rows ripple_2f0
+       and lock_range of the two-channel configuration
+   * - R29
+     - With the gate held at VDDI and a coupling ratio of 0.75 to 0.85, an
+       on unit's gate-to-channel voltage peaks at 1.35 to 1.42 V at the
+       slow corners, and the off gate reaches weak inversion at
+       fast_hot_high_rc. No check of the sign-off looks at device voltages.
+     - oxide overstress; off units leaking into the on state
+     - The gates are held from one decoupled node at 0.8 VDDI through a
+       coupling ratio near 0.6. tune_steady prints the largest
+       gate-to-channel voltage of an on unit.
+     - row tune_gate_peak at typical and slow_cold_low_rc; one run at
+       1.32 V at slow_cold_low_rc (section 8.1)
+   * - R30
+     - One MIM capacitor and one bias resistor per unit puts seven
+       resistors on each pin, with their loss and their own poly
+       capacitance, which costs negres_code7 and the capacitance budget.
+     - breaks negres_code7 and the 52 fF budget
+     - One MIM capacitor, one gate node and one resistor per bit and pin,
+       three per pin. The bit's varactors are separate instances on that
+       node.
+     - rows negres_code7 and tune_range at every corner; the loss and noise
+       of the gate network in section 8.1
+   * - R31
+     - The start bench read the core current from the pass device's own
+       vector, which an extracted header renumbers, and drawn with the
+       schematic's fingers the header (178) and the bias block (57) would
+       more than double the devices of every transient.
+     - rows that cannot run; CI over its ceiling
+     - The start bench places the three blocks itself and reads the core
+       current from a 0 V source in VDDI. The wide switches and the pass
+       device are drawn in fewer, wider fingers, and one extracted steady
+       run was timed before and after each leaf was listed.
+     - rows start and range_ratio on the extracted header and bias block;
+       the CI time (failure log, entries 33 and 34)
+
+8.1 Trial of the AC-coupled unit
+--------------------------------
+
+The trial ran the tune_steady deck at codes 0 and 7 on the schematics of
+every block (bank of commit 60bf663, deck of commit 0c87ded, signoff sim
+--schematic). Each bit has one MIM capacitor per pin (5.2, 7.4 and 10.4 um
+square), one, two or four lv NMOS varactors of 2.1 by 1 um on the gate
+node, and one rhigh resistor of 0.5 by 70 um (about 200 kohm) to a bias
+node that five equal rhigh legs hold at 0.8 VDDI. The table gives its
+figures in the low range, with the budgets of the plan beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - typical
+     - slow_cold_low_rc
+     - Budget
+   * - duty cycle at code 0 and code 7
+     - 49.3 and 49.3 %
+     - 48.8 and 48.8 %
+     - 45 to 55 %
+   * - range in steady runs over the .ac range
+     - 1.000
+     - 1.001
+     - at least 0.90
+   * - range, .ac
+     - 686 ppm
+     - 666 ppm
+     - at least 540 ppm
+   * - largest gate-to-channel voltage of an on unit
+     - 0.97 V
+     - 1.08 V
+     - at most 1.32 V
+   * - largest gate-to-channel voltage of an off unit
+     - 0.13 V
+     - 0.16 V
+     - below threshold
+   * - duty cycle at code 4 (steady bench)
+     -
+     - 48.8 %
+     - within 2 points of 49.4 %
+   * - supply current at 2 f0, codes 0 and 7
+     - 0.065 and 0.062 mA
+     - 0.142 and 0.139 mA
+     - reported
+
+The .ac tune bench on the same schematics gave 647 to 722 ppm of range and
+steps of 0.91 to 1.15 of the mean at every corner, and negres_code7 of
+4.16 ohm at fast_hot_high_rc. The gate network's loss, taken as the change
+of the negative resistance when the six gate resistors are replaced by
+ideal 200 Mohm resistors, is 0.056 ohm at code 0 and 0.027 ohm at code 7
+at typical (budget 0.1 ohm); the same change lifts the range by 35 ppm and
+evens the steps to 0.96 to 1.03, so the resistors' own capacitance is what
+bends the binary weights. A .noise run at 1.878 GHz with the motional
+branch opened puts the six gate resistors at 1.3 percent (code 7) and
+1.9 percent (code 0) of the pair's noise power across the pins at typical,
+against a budget of a tenth, and the on varactors' channels at 5.7 percent.
+Both of these checks ran on copies outside the project and are not repeated
+in CI.
+
+Drawn, the bank loses range to the wiring of its gate nodes, 3 to 10 fF
+each: the extracted core gives 623 ppm at typical in the low range (tune
+bench), and negres_code7 is 4.07 ohm at fast_hot_high_rc against 4.17 ohm
+with the first bank.

@@ -529,3 +529,158 @@ commit eb5f0b4 stopped with "no alterparam supply ahead of both push
 records". No unit test read the real push deck. The generator now pairs
 the deck's list of sides with the values of its foreach, and the unit
 tests read benches/push.sp itself and fail on an unpaired or missing loop.
+
+31. Tuning bank not linear over the swing
+=========================================
+
+The first bank's units sat only VM - Vth, 0.1 to 0.2 V, into inversion, so
+an on unit's capacitance changed within every cycle of the swing. At
+slow_cold_low_rc in the low range the clocks' duty cycle followed the code,
+51.1 percent at code 0 and 56.8 percent at code 7 (extracted core, signoff
+sim of commit 0bb5e6a), the range in steady runs was 0.82 and 0.85 of the
+.ac range at typical, and pushing in the low range rose from 10.7 to
+16.0 ppm. Each unit is now one MIM capacitor per bit and pin onto a gate
+node that an rhigh resistor holds at 0.8 VDDI, with the bit's varactors on
+that node, so an on varactor sits about 0.85 V into inversion and an off one
+0.2 V below its channel. The trial in the design review, section 8.1, gives
+a flat duty cycle (48.8 percent at codes 0 and 7 at slow_cold_low_rc) and a
+range ratio of 1.00.
+
+32. Steady runs of tune_steady lost their window count
+======================================================
+
+The first tune_steady deck that ran an .ac analysis ahead of each steady
+run stopped with "vector windows is not available". The window count was
+first set while the .ac plot was current, so it lived in that plot and was
+out of reach once the transient's plot took over. The deck now sets the
+count and the next stop time once, ahead of the loop, where they live in
+the constant plot as before.
+
+33. Header drawn with wide fingers
+==================================
+
+Drawn as the schematic stood, the header would have extracted 178 fingers.
+With 30 um fingers (24 devices more than its schematic) the switch and the
+pass device lost 6 to 8 percent of the core current and 11 mV of VDDI at
+typical and slow_cold_low_rc, because the kit's model loses current per
+width on fingers wider than about 13 um (Ron times W in triode at ss and
+-40 C: 1 percent more at 12 um, 3.5 percent at 15 um and 22 percent at
+20 um). The switch and the pass device now have 20 and 10 fingers of 15 um
+and each buffer switch 4, and the mirrors two fingers each, so the header
+extracts 66 devices against the schematic's 23 (43 more, against the plan's
+about 30). An extracted steady run at typical in the low range took 236.5 s
+with the header schematic and 306.4 s with it listed, with the same pull,
+swing and supply current (signoff sim on a shared machine, so the times are
+approximate). Its first DRC and LVS runs found an unconnected replica well,
+poly bars short of their contacts, vias without metal end caps and well
+ties at one end only, all fixed in the drawing.
+
+34. Bias block's reference moved by its legs
+============================================
+
+Drawn as fourteen rppd legs of Rb's width and the old total length, the
+reference resistor lowered the reference current by 2.3 percent at typical
+and 6.2 percent at slow_cold_low_rc, because every leg's heads add 70 ohm
+with a temperature coefficient that one long resistor does not have. Six
+legs of 3.775 um keep the current within 2.2 percent at every corner run
+(typical, slow_cold_low_rc, fast_hot_high_rc). Extracted, the block first
+started 2.3 to 2.8 ns later than its schematic, most of it from the wiring
+of the kick net, which has only a weak pull-up; the kick devices now sit
+side by side with the kick track lowest, and the start row reads 16.24 ns
+at slow_cold_low_rc (bias configuration, limit 20 ns). The drawn block
+extracts 31 devices, 11 more than its schematic, and an extracted steady
+run at typical took 261 s unlisted and 253 s listed, which is within the
+scatter of runs on a shared machine.
+
+35. Drawing the AC-coupled bank
+===============================
+
+The bank's script drew gates onto res_p and res_n tracks and stopped on the
+new schematic. Redrawn with three gate tracks per side, the control tracks
+no longer met the inverter outputs, so the inverters now stand on their own
+VSS strip raised above the substrate ring. The kit's MIM cell sets the
+inset of its TopMetal1 by size (0.08 um at 5.2 um, 0.55 um at 7.4 um), so a
+tab placed at a fixed inset left a 0.13 um sliver (TM1.a); the tabs now
+land within the cell's own TopMetal1. Drawn, the bank's range at typical in
+the low range is 623 ppm against 686 ppm on its schematic, because each
+gate node carries 3 to 10 fF of wiring, most on the tune2 tracks that span
+the whole centroid row. The core's wiring capacitance rose from 348 to
+457 fF, about 70 fF of it in the rhigh bodies.
+
+36. Bank probes on the extracted core
+=====================================
+
+tune_steady first probed the gate nodes as v(xdut.xcore.xtune.gate0_p), the
+schematic's name. The drawn core is extracted as one flat cell, where the
+same net is xtune_gate0_p, so the extracted run stopped on an unknown
+vector. The deck now probes the extracted names.
+
+37. Buffer input-swing comment
+==============================
+
+The buffer's first stage carried the comment that the clocks reach full
+swing from 0.225 V per pin at slow_cold. The buffer_drive sweep at
+slow_cold_low_rc in the low range (extracted core of commit 47b3848, with
+the first bank; bias block and header as schematics) grows the oscillation
+from a tenth of its motional current in one copy and ramps ideal 1.92 GHz
+sources on the pins in another. The clocks swing to 90 percent of vdd in
+every later cycle from 408 mV per pin with the resonator and from 416 mV
+with the sources, so both set-ups agree and the comment was wrong. It now
+gives the measured level, which lies close to the settled swing there.
+
+38. Datasheet tests and the drawn leaves
+========================================
+
+Once the dual configuration listed the header and the bias block with their
+layouts, it included no schematic, and a datasheet test that read the real
+configuration and expected both blocks as schematics failed. The test now
+reads a configuration of its own for the include, and a second test checks
+the label with every block extracted.
+
+39. Duty cycle at slow_cold_low_rc with the AC-coupled bank
+===========================================================
+
+On the schematics the AC-coupled bank holds the duty cycle at 48.8 percent
+at codes 0 and 7 at slow_cold_low_rc in the low range (design review,
+section 8.1). On the extracted core the same runs give 54.3 and 57.6
+percent, and 48.7 and 50.5 percent in the high range (tune_steady, signoff
+sim of commit 92356c6). The bank itself stays linear there (range ratio
+1.005), but the buffer does not saturate at that corner on the extracted
+core. With the drawn wiring its stages swing less (stage 1 output 0.50
+against 0.67 Vpp, the first output inverter 0.62 against 1.15 Vpp on the
+schematic, a diagnostic run of the same deck at code 0), so the clock
+reaches only 1.01 V and its crossing follows the pin's amplitude, which
+falls from 416 to 412 mV between codes 0 and 7 as the bank's load lowers
+the tank's parallel resistance. The buffer_drive sweep (entry 37) puts the
+pin swing for full clock swing at about 0.41 V per pin at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Attempt
+     - Change
+     - Result at slow_cold_low_rc, low range
+   * - 1
+     - The AC-coupled bank (entry 31)
+     - 54.3 % at code 0 and 57.6 % at code 7, extracted
+   * - 2
+     - The buffer's input capacitor from 4 to 6 um square, so that about
+       0.75 of the pin swing reaches stage 1
+     - dropped before its duty run: the first stage's loop margin fell from
+       63.2 to 33.7 deg at fast_hot_high_rc in the high range (loops bench)
+
+The row tune_duty_code7 stands in the pending list with its figure. The
+next attempt is more gain in the buffer's output inverters at slow_cold,
+whose extracted loads halve their swing at 1.9 GHz.
+
+40. Pushing with the AC-coupled bank
+====================================
+
+Pushing in the low range at typical is 11.77 ppm at code 4 (extracted core
+and header, signoff sim of commit 762a495), against 16.0 ppm with the first
+bank and the plan's budget of 11 ppm, the value without a bank. With the
+drawn bias block as well it is 11.46 ppm at code 0, where every unit is off,
+and 11.97 ppm at code 7 (commit 92356c6), so the bank adds at most 0.5 ppm
+and the rest comes from VDDI moving 13.4 mV over the supply range through
+the drawn header. The budget stands in the pending list with one attempt.

@@ -13,15 +13,16 @@ so that a replica of one pair inverter draws a current from a constant-gm
 reference. The pair's current, and with it its transconductance and swing,
 therefore holds over corners and supply. The range pin switches a leg of the
 reference resistor, which raises the set current in the high range. A
-tuning bank of binary-weighted MOS varactors across the resonator pins moves
-the pull by a three-bit code, about 90 ppm a step, so that a reference
-channel can be set apart from the sensing channel and a part's pull can be
-trimmed. Every bench holds the code at 4, mid-scale. The pair, the range
-bank, the tuning bank and both buffers are drawn as one core cell, and every
-row runs on its extracted netlist. The bias block is drawn as a leaf cell of
-its own, which the single channel's rows read extracted, while the header
-stays schematic and the two-channel cell still includes both blocks as
-schematics. A Python model (model/) predicts the pull, the swing and a
+tuning bank of binary-weighted MOS varactors moves the pull by a three-bit
+code, about 90 ppm a step, so that a reference channel can be set apart from
+the sensing channel and a part's pull can be trimmed. Each bit couples both
+resonator pins through a MIM capacitor onto a gate node held at 0.8 VDDI,
+so its varactors stay deep in inversion or in depletion over the whole
+swing and the bank is linear. Every bench holds the code at 4, mid-scale.
+The pair, the range bank, the tuning bank and both buffers are drawn as one
+core cell, and the bias block and the header as leaf cells of their own, so
+every row runs on extracted netlists; only the wires between the three
+cells keep estimated loads. A Python model (model/) predicts the pull, the swing and a
 phase-noise estimate from block-level figures of the same netlists, and the
 datasheet is in doc/datasheet.rst.
 
@@ -64,11 +65,11 @@ The blocks are one SPICE subcircuit each, listed in the table below.
 |---|---|---|---|---|
 | pair | cells/pair.spice | daubar_pair | res_p res_n g_p g_n vm vddi vss | in the core |
 | range bank | cells/range_bank.spice | daubar_range_bank | ref_leg range vddi vss | in the core |
-| tuning bank | cells/tune_bank.spice | daubar_tune_bank | res_p res_n tune0 tune1 tune2 vddi vss | in the core |
-| buffer | cells/buffer.spice | daubar_buffer | in out pd vddb vss | twice in the core, in mirror |
+| tuning bank | cells/tune_bank.spice | daubar_tune_bank | res_p res_n tune0 tune1 tune2 vddi vss | in the core, layout/tune_bank.py |
+| buffer | cells/buffer.spice | daubar_buffer | in out pd vddb vss | twice in the core, in mirror, layout/buffer.py |
 | core | cells/core.spice | daubar_core | res_p res_n clk_p clk_n range tune0 tune1 tune2 ref_leg pd vddi vddb vss | yes, layout/core.py |
 | bias | cells/bias.spice | daubar_bias | vdd pd ref_leg bias_p vss | yes, layout/bias.py |
-| header | cells/header.spice | daubar_header | vdd pd bias_p vddi vddb vss | no |
+| header | cells/header.spice | daubar_header | vdd pd bias_p vddi vddb vss | yes, layout/header.py |
 | top level | cells/daubar.spice | daubar | vdd vss pd range tune0 tune1 tune2 res_p res_n clk_p clk_n | no |
 | two cores | cells/dual_core.spice | daubar_dual_core | the ports of both cores, each with the suffix _s or _r, and vss | yes, layout/dual.py |
 | two channels | cells/daubar_dual.spice | daubar_dual | vdd vss pd range tune_s0 tune_s1 tune_s2 tune_r0 tune_r1 tune_r2 res_sp res_sn res_rp res_rn clk_sp clk_sn clk_rp clk_rn | no |
@@ -230,15 +231,17 @@ corner in both ranges, printing the pull, the differential swing and the
 supply current. `make test` runs the unit tests of the bench measurements,
 the model and the datasheet generator, and then `signoff run` on each
 configuration in signoff/ (core.toml, the drawn core's DRC, LVS and extracted
-negres_low; daubar.toml, every row on the extracted core, the model bench
-included; and dual.toml, the two-channel cell's DRC, LVS and rows). The
-three runs go at once, with the two-channel coupling runs, the longest, at
+negres_low; header.toml and bias.toml, each drawn leaf's DRC, LVS and one
+row on its extraction; daubar.toml, every row on the extracted blocks, the
+model bench included; and dual.toml, the two-channel cell's DRC, LVS and
+rows). The five runs go at once, with the two-channel coupling runs, the longest, at
 the higher priority, and each run's output is printed from build/logs once
 all have ended. It is the project's test command, and `.ci/run` installs what it
 needs and calls it. Both commands first install numpy, scipy and pytest where
 Python lacks them, and `make test` matplotlib too, for the unit test that
-draws a plot. `make layout-png` redraws doc/core_layout.png and
-doc/dual_layout.png.
+draws a plot. `make layout-png` redraws the layout pictures
+doc/core_layout.png, doc/dual_layout.png, doc/header_layout.png and
+doc/bias_layout.png.
 
 `make datasheet RUN="CI sign-off run of commit abc1234"` redraws the
 datasheet's plots and regenerates its figure tables (doc/datasheet_figures.rst
@@ -254,8 +257,14 @@ IP's leaf runs (model/decks) and one steady run, then solves the model
 
 Every bench drives the tune pins from its parameter `code` (default 4)
 through 1 kohm, so a bench can be run at another code with `--at code=N`.
-The tune bench runs all eight codes in one .ac run, and the tune_steady
-bench runs steady runs at codes 0 and 7.
+The tune bench runs all eight codes in one .ac run. The tune_steady bench
+runs, at code 0 and then at code 7, an .ac run of the load with the motional
+branch opened and a steady run, both on the same circuit, so the range in
+large signal is compared with the .ac range of the same deck.
+
+The buffer_drive sweep (`signoff sim sweeps/buffer.toml buffer_drive
+--corner C --samples 0`) compares the pin swing from which the clocks reach
+full swing with the resonator and with ideal sources on the pins.
 
 The crossings outside CI are run with `signoff sim sweeps/crossings.toml
 BENCH --corner C`, and their figures are kept in the design review.
@@ -269,8 +278,8 @@ of this repository.
 |---|---|
 | signoff | The project's sign-off. It runs every bench at every corner, checks the drawn core's DRC and LVS, extracts it, holds each figure to the specification's limits and plants the faults. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 | Simulation, through signoff, with the kit's OSDI models. |
-| KLayout with the kit's PCells | layout/core.py draws the core from the SG13_dev PCells (nmos, pmos, rppd, cmim), and layout/dual.py places two cores as the two-channel cell. |
-| IHP SG13G2 kit | Devices sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, under $PDK_ROOT/ihp-sg13g2. |
+| KLayout with the kit's PCells | layout/prims.py wraps the SG13_dev PCells (nmos, pmos, rppd, rhigh, cmim); layout/core.py draws the core with the buffer and the tuning bank as sub-cells (layout/buffer.py, layout/tune_bank.py), layout/header.py and layout/bias.py draw the leaf cells, and layout/dual.py places two cores as the two-channel cell. |
+| IHP SG13G2 kit | Devices sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim, under $PDK_ROOT/ihp-sg13g2. |
 | Python 3 with numpy, scipy and pytest | The bench measurements in benches/measure.py, the model in model/ and their tests. matplotlib draws the datasheet's plots. |
 
 ## 5. Open items

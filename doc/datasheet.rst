@@ -497,21 +497,34 @@ sign-off run of commit 4fc131a).
 9. Layout
 =========
 
-The core cell contains the pair, the range bank and both buffers, drawn from
-the kit's nmos, pmos, rppd and cmim PCells by a KLayout script. The
-inverters of the two sides are placed in common-centroid arrays with
-dummies, the coupling capacitors as a matched pair, and the gate bias and
-sense resistors interleaved. The buffer is drawn once and placed twice in
-mirror, so both resonator pins see the same load. The bias block and the
-header are not drawn, and the resonator stays outside the core.
+The channel is drawn as three cells: the core, the bias block and the
+header. The wires between them keep estimated wire loads in the sign-off
+until the channel is drawn as one cell. Each cell is drawn from the kit's
+nmos, pmos, rppd, rhigh and cmim PCells by a short KLayout script, over a
+module of thin wrappers round those PCells (layout/prims.py).
 
-The tuning bank is one row of fourteen varactors below the core-wide lines,
-the devices of both pins alternating so that every group's centroid lies at
-the middle of the row, with the three bit inverters at its end.
+The core cell contains the pair, the range bank, the tuning bank and both
+buffers. The inverters of the two sides are placed in common-centroid arrays
+with dummies, the coupling capacitors as a matched pair, and the gate bias
+and sense resistors interleaved. The buffer is drawn once as a sub-cell and
+placed twice in mirror, so both resonator pins see the same load. The
+tuning bank is a sub-cell below the core-wide lines: one row of fourteen
+varactors in centroid order, three gate tracks on each side of the row, the
+six coupling capacitors mirrored about the bank's centre below it, the
+rhigh gate resistors between them and the row, and the bias divider with
+its decoupling capacitor beside the capacitors. The resonator stays outside
+the core.
 
-The figures of the drawn core in the next table come from the CI sign-off
-run of commit eb5f0b4 of the core configuration, and the size is the
-bounding box of the cell that the same run drew.
+The header draws the pass device and the power-down switches as finger
+arrays of 15 um fingers with their gates strapped from both ends, the
+replica inverter and its rppd in the pair's orientation, the error
+amplifier's mirror pair interdigitated, and the VDD, VDDI and VDDB
+decoupling capacitors under their own supply lines, each with its own
+return to the VSS rail. The bias block draws the constant-gm pair as one
+unit finger against eight of the same width, interdigitated with dummies
+at both ends, its PMOS mirror likewise, the reference resistor as six rppd
+legs of Rb's width and orientation, and the start-up devices apart from the
+matched rows.
 
 .. list-table:: Drawn core
    :header-rows: 1

@@ -667,8 +667,10 @@ pin swing for full clock swing at about 0.41 V per pin at that corner.
    * - 2
      - The buffer's input capacitor from 4 to 6 um square, so that about
        0.75 of the pin swing reaches stage 1
-     - dropped before its duty run: the first stage's loop margin fell from
-       63.2 to 33.7 deg at fast_hot_high_rc in the high range (loops bench)
+     - dropped: the first stage's loop margin fell from 63.2 to 33.7 deg at
+       fast_hot_high_rc in the high range (loops bench), and the duty cycle
+       at code 4 (steady bench) moved to 46.9 %, so the crossing is as
+       sensitive to the buffer's input as to the bank
 
 The row tune_duty_code7 stands in the pending list with its figure. The
 next attempt is more gain in the buffer's output inverters at slow_cold,
@@ -684,3 +686,42 @@ drawn bias block as well it is 11.46 ppm at code 0, where every unit is off,
 and 11.97 ppm at code 7 (commit 92356c6), so the bank adds at most 0.5 ppm
 and the rest comes from VDDI moving 13.4 mV over the supply range through
 the drawn header. The budget stands in the pending list with one attempt.
+
+41. Runs on a stale layout
+==========================
+
+After attempt 2 of entry 39 was undone in the schematic, the core was not
+drawn again, and seven runs (tune_steady at the fast corners and at 1.32 V,
+and a steady run at slow_cold_low_rc) extracted the drawn core with the
+6 um input capacitor of that attempt against a schematic with 4 um.
+``signoff sim`` extracts whatever layout it finds and does not hold it to
+the schematic, so nothing stopped them. The runs were made again after
+``make layout`` and a clean LVS of the core, and only those figures are
+kept.
+
+42. KLU and the noise analysis
+==============================
+
+KLU was made the linear solver of every configuration, which took about a
+tenth off an extracted steady run at typical (306 against 341 s, same
+figures). ngspice has no noise analysis under KLU ("Noise simulation is not
+(yet) supported with 'option KLU'"), so the model bench's noise deck
+stopped and the rows model_pull and phase_noise gave no value (model bench
+at typical, signoff sim of commit c87c113). The noise deck now selects the
+Sparse solver in its control block ahead of the noise analysis.
+
+43. CI run of commit c87c113
+============================
+
+The first CI run of this issue on a clean clone was stopped by hand after
+58 minutes, once its finished parts had shown three failures that needed
+entries in the pending list or a fix: the duty row at slow_cold_low_rc in
+the low range (56.0 percent, entry 39), the floor margin of the two-channel
+lock range in the low range (19.8 dB against 20 dB), and the model bench
+under KLU (entry 42). The core, header and bias configurations had passed,
+and the two-channel configuration had failed only on the floor margin
+(7 of 8 rows, its spec group in 2,894 s). The single channel had finished
+its rest, loops, negres and steady runs (37 of 40 steady runs). The
+tune_steady bench was also given a limit of 60 minutes, because seven
+outside runs of it at a low priority had been stopped by the default
+30 minutes while they shared the cores.

@@ -27,6 +27,9 @@ cl_n    clk_n 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* KLU, the sign-off's solver for the transients, has no noise analysis.
+option sparse
 noise v(res_p,res_n) itest lin 3 1.91g 1.93g
 setplot noise1
 let current_density = inoise_spectrum

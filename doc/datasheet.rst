@@ -24,12 +24,12 @@ transconductance and swing, therefore holds over corners and supply. The
 range pin raises the reference current in the high range. Each resonator pin
 drives one buffer of two AC-coupled resistive-feedback inverters, which
 delivers a rail-to-rail clock into a 50 fF counter load. A tuning bank of
-MOS varactors across the resonator pins lowers the frequency in binary steps
-of about 90 ppm as its three-bit code rises.
+AC-coupled MOS varactors across the resonator pins lowers the frequency in
+binary steps of about 90 ppm as its three-bit code rises.
 
 The blocks are connected as shown below. The pair, the range bank, the
-tuning bank and both buffers form the drawn core cell, while the bias block
-and the header are schematics.
+tuning bank and both buffers form the drawn core cell, and the bias block
+and the header are drawn as leaf cells of their own.
 
 ::
 
@@ -48,9 +48,9 @@ and the header are schematics.
         bank, tuning bank and          +------------+-------| buffer N |--> CLK_N (50 fF)
         both buffers                   |            |       +----------+
                                     +--+------------+--+
-                   TUNE0..TUNE2 --->| tuning bank: MOS |
-                                    | varactors, bit   |
-                                    | inverters on VDDI|
+                   TUNE0..TUNE2 --->| tuning bank: MIM |
+                                    | onto MOS varact- |
+                                    | ors, bit invert. |
                                     +------------------+
 
 2. Pins

@@ -53,9 +53,9 @@ resonator.
       bank, tuning bank and          +------------+-------| buffer N |--> CLK_N (50 fF)
       both buffers                   |            |       +----------+
                                   +--+------------+--+
-                 TUNE0..TUNE2 --->| tuning bank: MOS |
-                                  | varactors, bit   |
-                                  | inverters on VDDI|
+                 TUNE0..TUNE2 --->| tuning bank: MIM |
+                                  | onto MOS varact- |
+                                  | ors, bit invert. |
                                   +------------------+
 ```
 
@@ -262,7 +262,9 @@ runs, at code 0 and then at code 7, an .ac run of the load with the motional
 branch opened and a steady run, both on the same circuit, so the range in
 large signal is compared with the .ac range of the same deck.
 
-The buffer_drive sweep (`signoff sim sweeps/buffer.toml buffer_drive
+The tune_steady deck runs at the corners outside CI with `signoff sim
+sweeps/tune.toml tune_steady_sweep --corner C --samples 0`, which only allows
+it more time. The buffer_drive sweep (`signoff sim sweeps/buffer.toml buffer_drive
 --corner C --samples 0`) compares the pin swing from which the clocks reach
 full swing with the resonator and with ideal sources on the pins.
 

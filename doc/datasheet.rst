@@ -262,10 +262,7 @@ the duty cycle at both codes, the largest gate-to-channel voltage of an on
 varactor and the supply current at 2 f0.
 
 The next table gives the bank's main figures at typical. They come from the
-|run| (|source|), except the equivalent capacitance, which compares the tune
-bench of signoff sim of commit 03527b6 with the negres bench of the same
-core without the bank (signoff sim of commit a93861f) and takes each pull as
-a pure capacitance across C0.
+|run| (|source|).
 
 .. list-table:: Tuning bank at typical
    :header-rows: 1
@@ -275,28 +272,37 @@ a pure capacitance across C0.
      - Low range
      - High range
    * - Mean step, .ac
-     - 85.0 ppm
      - 89.0 ppm
+     - 88.9 ppm
    * - Range from code 0 to code 7, .ac
-     - 595 ppm
      - 623 ppm
+     - 622 ppm
    * - Range from code 0 to code 7, steady runs
-     - 488 ppm
-     - 530 ppm
-   * - Equivalent capacitance of the bank at code 0 and code 7
-     - 15 fF and 49 fF
-     - 15 fF and 51 fF
+     - 626 ppm
+     - 639 ppm
+   * - Steady range over .ac range
+     - 1.005
+     - 1.026
+   * - Duty cycle at code 0 and code 7
+     - 49.2 % and 49.2 %
+     - 49.1 % and 49.1 %
+   * - Largest gate-to-channel voltage, code 7
+     - 0.96 V
+     - 1.10 V
    * - Supply current at 2 f0 at code 0 and code 7
-     - 0.084 mA and 0.082 mA
-     - 0.134 mA and 0.129 mA
+     - 0.083 mA and 0.080 mA
+     - 0.132 mA and 0.129 mA
 
-At slow_cold_low_rc in the low range the duty cycle of the clocks follows
-the code, from 51.1 percent at code 0 to 56.8 percent at code 7 (signoff sim
-of commit 0bb5e6a, extracted core), so codes above 5 leave the 45 to 55
-percent window at that corner. An on unit is only 0.1 to 0.2 V into
-inversion and its capacitance changes within each cycle of the large swing
-there. The duty rows hold at the default code, and this limit is an open
-item.
+The steps are 0.89 to 1.18 of the mean step at every corner, because each
+gate resistor's own capacitance and the gate tracks' wiring weigh more on
+the smaller bits. At slow_cold_low_rc in the low range the duty cycle reads
+54.3 % at code 0 and 57.6 % at code 7 on the extracted blocks, against
+48.8 % at both codes on the schematics. The bank stays linear there (range
+ratio 1.005), but the drawn buffer does not saturate at that corner, so the
+clock's crossing follows the pin swing, which the bank's load lowers. The
+row tune_duty_code7 is therefore an open item (section 10). The gate
+network's loss is at most 0.056 ohm in series with the motional branch and
+its noise at most 1.9 percent of the pair's (design review, section 8.1).
 
 .. figure:: tune_codes.png
    :alt: Small-signal pull against tune code at the five corners
@@ -381,16 +387,17 @@ die.
 
 .. include:: datasheet_dual.rst
 
-At typical the channels lock below 0.35 ppm in the low range and 0.50 ppm
-in the high range, and the floor runs read 22.5 and 37.2 dB lower. At
-slow_cold_low_rc, where the pass device is fully on and VDDI follows the
-rails, the lock range is 2.49 and 4.28 ppm, under the 9 ppm limit but above
-the aim of 1 ppm. There the terms at twice the beat carry most of it (a
-timing amplitude of 22.9 fs against 5.0 fs at the beat for S in the high
-range), which is the other channel's 2 f0 supply current mixed down by the
-pair. The 2 f0 ripple is at most 0.62 mV at that corner in the high range.
-These figures come from the two-channel configuration of the CI sign-off
-run of commit eb5f0b4, on the extracted dual cell.
+At typical the channels lock below 0.37 ppm in the low range and 0.50 ppm
+in the high range. The floor runs read 19.8 and 26.9 dB lower, so in the
+low range the floor misses its 20 dB by 0.2 dB and the 0.37 ppm stands as a
+bound (section 10). At slow_cold_low_rc, where the pass device is fully on
+and VDDI follows the rails, the lock range is 2.04 and 3.73 ppm, under the
+9 ppm limit but above the aim of 1 ppm; in the CI run of commit eb5f0b4 the
+terms at twice the beat carried most of it there, which is the other
+channel's 2 f0 supply current mixed down by the pair. The 2 f0 ripple is at
+most 0.59 mV, at that corner in the high range. These figures come from the
+two-channel configuration of the CI sign-off run of commit 237c10c, on the
+extracted dual cell, headers and bias blocks.
 
 .. figure:: coupling_residuals.png
    :alt: Zero-crossing residuals of each channel with the fitted beat
@@ -405,9 +412,9 @@ run of commit eb5f0b4, on the extracted dual cell.
 
 The channels share no device, so their mismatch is independent, and the
 sigma of the difference is sqrt(2) times the single channel's pull_sigma.
-With the pull_sigma of 4.0 ppm over 30 samples at typical in the high range
-(CI sign-off run of commit eb5f0b4, extracted core), the difference has a
-sigma of 5.7 ppm. No two-channel .ac mismatch row is kept, because the
+With the pull_sigma of 4.6 ppm over 30 samples at typical in the high range
+(CI sign-off run of commit 237c10c, extracted core, header and bias block),
+the difference has a sigma of 6.5 ppm. No two-channel .ac mismatch row is kept, because the
 small-signal pull follows each channel's own Gside and would read several
 times the oscillating spread.
 
@@ -416,7 +423,7 @@ extracted dual cell at typical with both channels at code 4 (row
 offset_same). The offset of R at code 3 from S at code 4 (rows
 offset_step_low and offset_step_high) is held within 20 percent of its
 typical figure at every corner. The two-channel supply current is twice the
-single channel's, 3.79 mA in the high range and 2.88 mA in the low range
+single channel's, 3.79 mA in the high range and 2.89 mA in the low range
 at typical and 1.2 V (idd_high and idd_low of the same run). The specification's supply-current
 rows bind one channel.
 
@@ -526,29 +533,63 @@ at both ends, its PMOS mirror likewise, the reference resistor as six rppd
 legs of Rb's width and orientation, and the start-up devices apart from the
 matched rows.
 
-.. list-table:: Drawn core
+The figures of the drawn cells in the next table come from the CI sign-off
+run of commit 237c10c (the core, header and bias configurations).
+
+.. list-table:: Drawn cells
    :header-rows: 1
-   :widths: 50 50
+   :widths: 31 23 23 23
 
    * - Item
-     - Figure
-   * - Size
-     - 203.0 by 82.8 um
+     - Core
+     - Header
+     - Bias block
    * - Area
-     - 16,814 um2
+     - 21,248 um2
+     - 13,035 um2
+     - 1,096 um2
    * - KLayout DRC
      - no violation
+     - no violation
+     - no violation
    * - netgen LVS
-     - 100 devices and 13 ports match
+     - 118 devices and 13 ports match
+     - 23 devices and 6 ports match
+     - 20 devices and 5 ports match
    * - Extracted wiring capacitance
-     - 348 fF
+     - 457 fF
+     - 239 fF
+     - 56 fF
+
+Extraction makes every finger a device, so the header extracts 66 devices
+and the bias block 31, against 23 and 20 in their schematics. An extracted
+steady run at typical took about 30 percent longer once the header was
+listed with its layout, and no measurably longer for the bias block
+(failure log, entries 33 and 34).
 
 .. figure:: core_layout.png
    :alt: Drawn core cell
 
    The drawn core cell, with the pair in the centre, one buffer on each
-   side and the tuning bank along the bottom, drawn by ``make layout-png``
-   from the layout of commit eb5f0b4.
+   side and the tuning bank along the bottom, its coupling capacitors and
+   gate resistors lowest, drawn by ``make layout-png`` from the layout of
+   commit 237c10c.
+
+.. figure:: header_layout.png
+   :alt: Drawn header cell
+
+   The drawn header, with the pass device and switches on the left, the
+   replica and error amplifier below them and the decoupling capacitors to
+   the right, drawn by ``make layout-png`` from the layout of commit
+   237c10c.
+
+.. figure:: bias_layout.png
+   :alt: Drawn bias block
+
+   The drawn bias block, with the reference resistor's legs on the left,
+   the matched rows with their dummies in the middle and the start-up group
+   to the right, drawn by ``make layout-png`` from the layout of commit
+   237c10c.
 
 The two-channel cell daubar_dual_core places two instances of the drawn core
 in the same orientation, S below R, so that a gradient or an orientation
@@ -557,9 +598,10 @@ them, under a wall of every metal from Metal1 to TopMetal1 stitched to it
 every 10 um, and each core sits 5 um from the guard. The wall ends the field
 lines between the reference core's tuning bank and the sensing core's pair.
 Each channel's clock outputs leave on Metal4 towards the side edges, away
-from the other channel's resonator pins. The bias blocks and headers are
-not drawn. The figures of the dual cell in the next table come from the
-two-channel configuration of the CI sign-off run of commit eb5f0b4.
+from the other channel's resonator pins. Each channel's bias block and
+header are the drawn leaf cells, joined to the dual cell with estimated
+wire loads. The figures of the dual cell in the next table come from the
+two-channel configuration of the CI sign-off run of commit 237c10c.
 
 .. list-table:: Drawn two-channel cell
    :header-rows: 1
@@ -567,18 +609,16 @@ two-channel configuration of the CI sign-off run of commit eb5f0b4.
 
    * - Item
      - Figure
-   * - Size
-     - 203.0 by 177.6 um
    * - Area
-     - 36,064 um2
+     - 44,932 um2
    * - KLayout DRC
      - no violation
    * - netgen LVS
-     - 200 devices and 25 ports match
+     - 236 devices and 25 ports match
    * - Extracted wiring capacitance
-     - 720 fF
+     - 938 fF
    * - Capacitance between the channels' nets
-     - none in the extraction
+     - none in the extraction of commit eb5f0b4; not read from this run's
 
 Without the wall, with the cores 1 um from the guard, the extraction held
 0.34 fF between the channels, which set most of the lock range at typical
@@ -590,7 +630,7 @@ vddi_r shorted.
    :alt: Drawn two-channel cell
 
    The drawn two-channel cell, S below and R above the guard and its wall,
-   drawn by ``make layout-png`` from the layout of commit eb5f0b4.
+   drawn by ``make layout-png`` from the layout of commit 237c10c.
 
 10. Open items
 ==============
@@ -605,14 +645,25 @@ No release is cut while one of them stands.
    * - Item
      - Reason
    * - CI time
-     - The CI run of commit eb5f0b4 took 53 minutes on 8 cores against the
-       aim of 30. The two coupling runs at typical take 37 to 40 minutes
-       each, and the 40 steady runs of the single channel, the mismatch
-       samples among them, 14,300 s in all.
-   * - duty cycle at high codes
-     - At slow_cold_low_rc in the low range the duty cycle reaches 56.8
-       percent at code 7, outside 45 to 55 percent (section 5).
-   * - buffer input comment
-     - A comment on the buffer's first stage gives a smaller pin swing for
-       full clock swing at slow_cold than a driven run found, and the two
-       set-ups were not compared.
+     - The CI run of commit 237c10c took 66 minutes on 8 cores, over the
+       ceiling of an hour. The 40 steady runs of the single channel, the
+       mismatch samples among them, took 19,164 s in all and the two
+       coupling runs at typical 2,560 and 2,678 s each.
+   * - duty cycle at slow_cold_low_rc
+     - In the low range the duty cycle reads 56.0 percent at code 4 (row
+       duty) and 57.6 percent at code 7 (row tune_duty_code7), outside 45
+       to 55 percent, because the drawn buffer does not saturate at that
+       corner (section 5).
+   * - lock-range floor
+     - In the low range at typical the floor run lies 19.8 dB below the lock
+       range, against 20 dB, so the 0.37 ppm stands as a bound (section 6.1).
+   * - pushing with the bank
+     - 11.8 ppm in the low range at typical against the bank's budget of
+       11 ppm; the bank adds at most 0.5 ppm of it.
+   * - header devices
+     - The drawn header extracts 43 devices more than its schematic, against
+       about 30 planned, because wider fingers lose current in the kit's
+       model.
+   * - tool notes
+     - The tool notes outside the project still say that the bias block stays
+       a schematic.

@@ -455,9 +455,8 @@ slow_cold_low_rc in the low range the buffered duty cycle moves by about
 7, because an on unit only 0.1 to 0.2 V into inversion changes its
 capacitance within each cycle of the 1.7 Vpp swing there (extracted core,
 signoff sim of commit 0bb5e6a). The default code holds the duty row at every
-corner, but codes above 5 leave the window at that corner. The rows judge
-the default code only, and the case stands in the pending list with the
-next attempt, units of an NMOS and a PMOS varactor or a deeper on-state.
+corner, but codes above 5 leave the window at that corner. The rows judged
+the default code only. The bank was rebuilt for it (section 8).
 
 Two smaller points were also taken. Two inverters in series would have put
 a high bit's control node at VDDI and made code 7 the lightest load, which
@@ -600,8 +599,9 @@ in CI.
 
 Drawn, the bank loses range to the wiring of its gate nodes, 3 to 10 fF
 each: the extracted core gives 623 ppm at typical in the low range (tune
-bench), and negres_code7 is 4.07 ohm at fast_hot_high_rc against 4.17 ohm
-with the first bank.
+bench), and negres_code7 is 4.14 ohm at fast_hot_high_rc against 4.17 ohm
+with the first bank (CI run of commit 237c10c, with the drawn header and
+bias block).
 
 8.2 Corners outside CI
 ----------------------
@@ -628,9 +628,9 @@ low range first.
      - 0.997; 1.000
      - 1.02 V; 1.06 V
    * - fast_hot_high_rc
-     - FASTHOT_DUTY
-     - FASTHOT_RATIO
-     - FASTHOT_GATE
+     - 49.9 and 49.8 %; 49.9 and 49.9 %
+     - 1.003; 1.025
+     - 0.79 V; 0.94 V
    * - fast_cold_high_rc
      - 50.0 and 50.0 %; 50.1 and 50.0 %
      - 1.012; 1.037

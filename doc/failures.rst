@@ -680,7 +680,8 @@ whose extracted loads halve their swing at 1.9 GHz.
 ====================================
 
 Pushing in the low range at typical is 11.77 ppm at code 4 (extracted core
-and header, signoff sim of commit 762a495), against 16.0 ppm with the first
+and header, signoff sim of commit 762a495, and the same with the drawn bias
+block in the CI run of commit 237c10c), against 16.0 ppm with the first
 bank and the plan's budget of 11 ppm, the value without a bank. With the
 drawn bias block as well it is 11.46 ppm at code 0, where every unit is off,
 and 11.97 ppm at code 7 (commit 92356c6), so the bank adds at most 0.5 ppm
@@ -713,7 +714,7 @@ Sparse solver in its control block ahead of the noise analysis.
 43. CI run of commit c87c113
 ============================
 
-The first CI run of this issue on a clean clone was stopped by hand after
+The first CI run of this issue on a clean clone was stopped after
 58 minutes, once its finished parts had shown three failures that needed
 entries in the pending list or a fix: the duty row at slow_cold_low_rc in
 the low range (56.0 percent, entry 39), the floor margin of the two-channel

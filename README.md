@@ -99,130 +99,108 @@ what the pins of the same name do on daubar.
 ## 2. Results
 
 Every figure below comes from the sign-off run that .ci/run made of commit
-eb5f0b4 on a clean clone with an empty HOME on 2026-12-24 (`make test`,
-verdict SIGNOFF PASS for signoff/core.toml, signoff/daubar.toml and
-signoff/dual.toml), unless its row names another run. In every row the pair, the range bank, the
-tuning bank and both buffers are the extracted core (capacitance only),
-while the bias block and the header are simulated as schematics; the
-sign-off table calls such a mixed netlist "schematic" because two blocks have
-no layout. Every row holds at the default code 4. The model's rows come from
-the model, whose parameters are measured on the same netlists. Where a row
-covers every corner, its worst case is given with the corner and range where
-it occurs.
+237c10c on a clean clone with an empty HOME on 2026-12-24 (`make test`,
+verdict SIGNOFF PASS for signoff/core.toml, signoff/header.toml and
+signoff/bias.toml, SIGNOFF OPEN for signoff/daubar.toml and
+signoff/dual.toml), unless its row names another run. In every row the core,
+the header and the bias block are extracted from their layouts (capacitance
+only), and only the wires between the three cells keep estimated loads.
+Every row holds at the default code 4. The model's rows come from the model,
+whose parameters are measured on the same netlists. Where a row covers every
+corner, its worst case is given with the corner and range where it occurs.
+Three rows are missed and stand in the pending list (section 5).
 
 | Row | Figure | Where | Limit | Status |
 |---|---|---|---|---|
-| swing | 999 mVpp worst settled; 1,394 and 1,663 mVpp at typical | fast_hot_high_rc, low range | at least 400 mVpp | met |
-| pull_typical | 21,876 ppm in both ranges | typical | 20,000 to 27,132 ppm | met |
-| clock | 96.0 % of vdd | slow_cold_low_rc, low range | at least 90 % | met |
-| duty | 53.8 % worst; 49.3 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | met |
-| no_latch (split_mv) | 1.49 mV | slow_cold_low_rc, low range | at most 100 mV | met |
-| rest_on_resonator | 21,310 to 22,007 ppm | every corner | 0 to 27,132 ppm | met |
-| start_growth | 10.7 dB | fast_hot_high_rc, low range | at least 0 dB | met |
-| negres_low | 4.27 ohm; 4.86 ohm at typical | fast_hot_high_rc | at least 3.9 ohm | met |
-| latch_margin | 1.87 dB | fast_cold_high_rc, high range | at least 0 dB | met |
-| loop_stability | 63.2 deg (buffer stage 1) | fast_hot_high_rc, high range | at least 45 deg | met |
-| pull_sigma | 4.0 ppm over 30 samples | typical, high range | at most 80 ppm | met |
-| duty_mismatch | 48.1 to 49.9 % over 30 samples | typical, high range | 45 to 55 % | met |
-| pushing | 16.0 ppm (low range), 7.2 ppm (high range) | typical | at most 200 ppm | met |
-| idd_high | 1.89 mA | typical, 1.2 V | at most 3.0 mA | met |
+| swing | 990 mVpp worst settled; 1,387 and 1,655 mVpp at typical | fast_hot_high_rc, low range | at least 400 mVpp | met |
+| pull_typical | 21,589 and 21,606 ppm | typical | 20,000 to 27,132 ppm | met |
+| clock | 94.2 % of vdd | slow_cold_low_rc, low range | at least 90 % | met |
+| duty | 56.0 % worst; 49.2 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | missed, pending |
+| no_latch (split_mv) | 1.80 mV | slow_cold_low_rc, low range | at most 100 mV | met |
+| rest_on_resonator | 21,104 to 21,773 ppm | every corner | 0 to 27,132 ppm | met |
+| start_growth | 10.6 dB | fast_hot_high_rc, low range | at least 0 dB | met |
+| negres_low | 4.23 ohm; 4.76 ohm at typical | fast_hot_high_rc | at least 3.9 ohm | met |
+| latch_margin | 1.97 dB | fast_cold_high_rc, high range | at least 0 dB | met |
+| loop_stability | 63.2 deg | fast_hot_high_rc, low range | at least 45 deg | met |
+| pull_sigma | 4.6 ppm over 30 samples | typical, high range | at most 80 ppm | met |
+| duty_mismatch | 47.8 to 49.8 % over 30 samples | typical, high range | 45 to 55 % | met |
+| pushing | 11.8 ppm (low range), 0.5 ppm (high range) | typical | at most 200 ppm | met |
+| idd_high | 1.90 mA | typical, 1.2 V | at most 3.0 mA | met |
 | idd_low | 1.44 mA | typical, 1.2 V | at most 2.2 mA | met |
-| idd_powerdown | 1.11 uA | fast_hot_high_rc, high range | at most 2.0 uA | met |
-| model_pull | 0.95 % (low range), 0.99 % (high range); model 22,084 and 22,092 ppm against 21,876 and 21,876 ppm | typical | at most 2 % | met |
-| phase_noise (stretch) | -129.4 dBc/Hz at 100 kHz, an estimate from .noise (swing 1,663 mVpp, QL 245, F 4.41) | typical, high range | at most -120 dBc/Hz | met |
-| negres_high (own row) | 5.05 ohm | slow_hot_low_rc | at least 3.9 ohm | met |
-| start (own row) | 15.0 ns | slow_cold_low_rc | at most 20 ns | met |
-| range_ratio (own row) | 0.540 (0.614 mA over 1.137 mA) | typical | at most 0.55 | met |
+| idd_powerdown | 0.96 uA | fast_hot_high_rc | at most 2.0 uA | met |
+| model_pull | 0.93 % (low range), 0.95 % (high range) | typical | at most 2 % | met |
+| phase_noise (stretch) | -129.6 dBc/Hz at 100 kHz, an estimate from .noise | typical, high range | at most -120 dBc/Hz | met |
+| negres_high (own row) | 4.91 ohm | slow_hot_low_rc | at least 3.9 ohm | met |
+| start (own row) | 17.8 ns | slow_cold_low_rc | at most 20 ns | met |
+| range_ratio (own row) | 0.544 | typical | at most 0.55 | met |
 | buffer_quiet (own row) | 0 clock edges | every corner | none | met |
-| tune_range (own row) | 584 ppm; 595 and 623 ppm at typical | slow_hot_low_rc, low range | at least 540 ppm | met |
-| tune_step_min, tune_step_max (own rows) | 0.975 and 1.025 of the mean step | fast_cold_high_rc, high range | 0.5 to 1.5 | met |
-| negres_code7 (own row) | 4.17 ohm | fast_hot_high_rc | at least 3.9 ohm | met |
-| tune_range_steady (own row) | 488 ppm (low range), 530 ppm (high range) | typical | at least 420 ppm | met |
-| tune_pull_code0, tune_pull_code7 (own rows) | 22,157 and 21,669 ppm (low range), 22,181 and 21,650 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
-| core: DRC, LVS, negres_low extracted | clean, 100 devices and 13 ports match, 4.27 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
+| tune_range (own row) | 584 ppm; 623 and 622 ppm at typical | slow_hot_low_rc, low range | at least 540 ppm | met |
+| tune_step_min, tune_step_max (own rows) | 0.886 and 1.184 of the mean step | slow_cold_low_rc and slow_hot_low_rc, low range | 0.5 to 1.5 | met |
+| negres_code7 (own row) | 4.14 ohm | fast_hot_high_rc | at least 3.9 ohm | met |
+| tune_range_steady (own row) | 605 ppm; 626 and 639 ppm at typical | slow_cold_low_rc, low range | at least 420 ppm | met |
+| tune_pull_code0, tune_pull_code7 (own rows) | 21,960 and 21,334 ppm (low range), 21,984 and 21,345 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
+| tune_duty_code0 (own row) | 54.3 %; 49.2 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | met |
+| tune_duty_code7 (own row) | 57.6 %; 49.2 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | missed, pending |
+| tune_range_ratio (own row) | 1.005 to 1.026 of the .ac range | typical and slow_cold_low_rc | at least 0.90 | met |
+| tune_gate_peak (own row) | 1.10 V | typical, high range | at most 1.32 V | met |
+| core: DRC, LVS, negres_low extracted | clean, 118 devices and 13 ports match, 4.23 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
+| header: DRC, LVS, regulator_stability | clean, 23 devices and 6 ports match, 63.3 deg | fast_cold_high_rc, low range | zero errors, match, 45 deg | met |
+| bias: DRC, LVS, start | clean, 20 devices and 5 ports match, 17.8 ns | slow_cold_low_rc | zero errors, match, 20 ns | met |
 
 The two-channel configuration (signoff/dual.toml) holds the rows in the next
-table on the extracted dual cell, with each channel's bias block and header
-as schematics. Its figures come from the same CI run.
+table on the extracted dual cell, header and bias block of each channel.
+Its figures come from the same CI run.
 
 | Row | Figure | Where | Limit | Status |
 |---|---|---|---|---|
-| lock_range (own row) | 0.35 ppm (low range), 0.50 ppm (high range) | typical | at most 9 ppm | met |
-| lock_range_worst (own row) | 2.49 ppm (low range), 4.28 ppm (high range) | slow_cold_low_rc | at most 9 ppm | met |
-| lock_range_floor (own row) | 22.5 dB (low range), 37.2 dB (high range) | typical | at least 20 dB | met |
-| ripple_2f0 (own row) | 0.62 mV | slow_cold_low_rc, high range | at most 1.6 mV | met |
-| offset_same (own row) | 0.58 ppm (low range), 0.56 ppm (high range) | typical | at most 2 ppm | met |
-| offset_step_low (own row) | 83.9 to 88.8 ppm; 85.6 ppm at typical | every corner | 68.5 to 102.6 ppm | met |
-| offset_step_high (own row) | 85.3 to 91.7 ppm; 89.5 ppm at typical | every corner | 71.6 to 107.3 ppm | met |
-| dual cell: DRC, LVS | clean, 200 devices and 25 ports match | | zero errors, match | met |
+| lock_range (own row) | 0.37 ppm (low range, a bound, see lock_range_floor), 0.50 ppm (high range) | typical | at most 9 ppm | met |
+| lock_range_worst (own row) | 2.04 ppm (low range), 3.73 ppm (high range) | slow_cold_low_rc | at most 9 ppm | met |
+| lock_range_floor (own row) | 19.8 dB (low range), 26.9 dB (high range) | typical | at least 20 dB | missed in the low range, pending |
+| ripple_2f0 (own row) | 0.59 mV | slow_cold_low_rc, high range | at most 1.6 mV | met |
+| offset_same (own row) | 0.17 ppm (low range), 0.16 ppm (high range) | typical | at most 2 ppm | met |
+| offset_step_low (own row) | 98.9 to 109.4 ppm; 104.4 ppm at typical | every corner | 83.3 to 125.0 ppm | met |
+| offset_step_high (own row) | 99.2 to 108.2 ppm; 104.0 ppm at typical | every corner | 83.1 to 124.7 ppm | met |
+| dual cell: DRC, LVS | clean, 236 devices and 25 ports match | | zero errors, match | met |
 
 The lock range is K_S + K_R, each channel's one-sided lock range taken from
 the phase modulation of its zero crossings at the beat with the other
 channel, with the sensing resonator's Rm doubled and both channels fed
-through a package of 1.5 nH and 0.3 ohm in each of VDD and VSS. At
-slow_cold_low_rc it misses the aim of 1 ppm, because the pass device is
-fully on there and VDDI follows the rails, and the other channel's 2 f0
-current, mixed down by the pair, carries most of it. The channels share no
-device, so the sigma of the difference is sqrt(2) times pull_sigma,
-5.7 ppm from the 4.0 ppm of pull_sigma. The two channels draw 3.79 mA in the high range and 2.88 mA in the low range at typical and 1.2 V,
-twice one channel's, beside the specification's supply-current rows, which
-bind one channel. The dual cell measures 203.0 by 177.6 um (36,064 um2),
-with no capacitance between the channels in its extraction, and its planted
-fault, the two channels' VDDI joined by a strap, fails LVS.
+through a package of 1.5 nH and 0.3 ohm in each of VDD and VSS. Its floor,
+the same deck with each channel on its own supply, reads 0.038 ppm in the
+low range, 19.8 dB below the figure, so the 0.37 ppm stands as a bound
+there. The channels share no device, so the sigma of the difference is
+sqrt(2) times pull_sigma, 6.5 ppm from the 4.6 ppm of pull_sigma.
 
-The drawn core measures 203.0 by 82.8 um (16,814 um2), with 348 fF of
-extracted wiring capacitance. The four planted faults are caught: Rb drawn
-ten times too long fails latch_margin, Cc drawn at half its area (the
-model's fault, which moves the model's coupling and negative resistance)
-fails negres_low at every corner, two units of tune2 tied to tune1's control
-node fail tune_step_min (a step of -3.0 mean steps from code 3 to code 4),
-and the coupling capacitors returned to their own sides fail LVS.
+The tuning bank's units are AC-coupled: each bit couples each pin through a
+MIM capacitor onto a gate node held at 0.8 VDDI. In large signal the range
+is 1.005 to 1.026 of the .ac range at typical and slow_cold_low_rc, against
+0.82 and 0.85 for the first bank, and an on varactor's gate comes within
+1.10 V of its channel at most (1.23 V at 1.32 V supply, design review,
+section 8.2). At typical the duty cycle is 49.2 % at codes 0 and 7. At
+slow_cold_low_rc in the low range it reads 54.3 % at code 0, 56.0 % at
+code 4 and 57.6 % at code 7 on the extracted blocks, where the schematics
+give 48.8 % at both codes: the drawn buffer does not saturate at that
+corner, so the clock's crossing follows the pin swing, which the bank's load
+lowers (failure log, entry 39). Pushing in the low range is 11.8 ppm,
+against 16.0 ppm with the first bank and the bank's budget of 11 ppm; the
+bank adds at most 0.5 ppm of it (failure log, entry 40). The supply current
+at 2 f0 is 0.083 and 0.080 mA at codes 0 and 7 at typical in the low range.
+The drawn core measures 203.0 by 104.7 um (21,248 um2), the header 13,035
+um2 and the bias block 1,096 um2, and the dual cell 44,932 um2.
 
-The tuning bank steps 85.0 and 89.0 ppm at typical (tune bench, .ac),
-and every step lies within 2.6 percent of its corner's mean. Against the
-same core without the bank (negres bench, signoff sim of commit a93861f),
-its equivalent capacitance across the pins is 15 fF at code 0 and 49 fF
-(low range) and 51 fF (high range) at code 7 at typical (tune bench, signoff
-sim of commit 03527b6, taken from the pull as a pure capacitance across C0).
-In large signal the range is 0.82 and 0.85 of the .ac range. The supply
-current at 2 f0 is 0.084 and 0.082 mA at codes 0 and 7 in the low range and
-0.134 and 0.129 mA in the high range (tune_steady bench), so the bank adds
-no 2 f0 current of its own. At the four crossings outside CI the tune rows
-hold (design review, section 5). The duty cycle moves with the code at
-slow_cold_low_rc in the low range, 51.1 % at code 0 and 56.8 % at code 7
-(signoff sim of commit 0bb5e6a), so codes above 5 leave the duty window
-there; the item is open (section 5).
+The planted faults are caught: Rb drawn ten times too long fails
+latch_margin, Cc drawn at half its area fails negres_low, two of tune2's
+varactors on tune1's control node fail tune_step_min, the coupling
+capacitors returned to their own sides fail LVS of the core, the two
+channels' VDDI joined by a strap fail LVS of the dual cell, and the header's
+replica PMOS drawn with one finger fewer fails LVS of the header.
 
-The model predicts a differential swing of 1,400 and 1,662 mVpp at typical
-against the transistors' 1,394 and 1,663 mVpp. Its loaded Q is 272 and 245
-and its loss resistance 784 and 707 ohm, well below the plan's 600 and
-1.5 kohm, because the pair's own output nodes load the resonator (design
-review, section 6).
-
-The same run gives, at typical, a negative resistance of 4.86 ohm in the low
-range and 7.65 ohm in the high range at 1.919 GHz, with Gside 6.40 and
-9.16 mS and a coupling lead of 13.4 and 13.1 deg. VDDI settles at 0.941 V in
-the low range and 1.059 V in the high range, above the 1.03 V that the plan
-budgeted, and moves 13.1 mV and 32.5 mV over the pushing sweep (budget
-30 mV), which still leaves 16.0 and 7.2 ppm of pushing. The regulator loop's
-phase margin at typical is 72.3 and 65.8 deg at 1.08 and 1.32 V in the low
-range, and 128.7 and 67.5 deg in the high range, where the pass device is
-near dropout at 1.08 V. The buffer's first stage keeps 63.2 deg at
-fast_hot_high_rc, up from 48.5 deg (failure log, entry 24). The reference's
-own loop keeps 6.6 dB or more of small-gain margin at every corner.
-
-Neither output reaches a rail. At every corner the peaks stay 128 to 199 mV
-below VDDI and 63 to 117 mV above VSS; the margin to VSS is smallest at
-fast_cold_high_rc in the high range (63 mV), where the pair comes closest to
-the voltage-limited mode.
-
-The whole CI run, installation included, took 53 minutes (3,180 s,
-22,373 CPU-seconds) on 8 cores, past the aim of 30 minutes. The three
-configurations run at once. The two coupling runs at typical took 2,197 and
-2,378 s each, the two pulling runs at slow_cold_low_rc 1,170 and 1,176 s,
-and the 40 steady runs, the 30 mismatch samples among them, 14,300 s in
-all, at a lower priority while the coupling runs held four cores (times
-from the run folders' file dates).
+The whole CI run, installation included, took 66 minutes (3,984 s,
+29,079 CPU-seconds) on 8 cores, over the ceiling of an hour. The five
+configurations run at once; the 40 steady runs took 19,164 s in all, the
+two coupling runs 2,560 and 2,678 s, the ten rest runs 4,524 s and the two
+pulling runs 1,363 and 1,387 s (times from the run folders' file dates,
+while the runs shared the cores).
 
 ## 3. Use
 
@@ -248,7 +226,7 @@ datasheet's plots and regenerates its figure tables (doc/datasheet_figures.rst
 doc/datasheet_model.rst and doc/datasheet_dual.rst) from the sign-off runs in
 build/signoff/daubar and build/signoff/dual, named by RUN; it installs
 matplotlib where it is missing. The committed plots and tables come from the CI sign-off run of
-commit eb5f0b4.
+commit 237c10c.
 
 The model runs as the model bench of the sign-off (`signoff sim
 signoff/daubar.toml model --corner typical --samples 0`), which simulates the
@@ -288,6 +266,9 @@ of this repository.
 
 What is not met or not built yet stands in signoff/pending, one row each
 with its reason, and `make test` prints it after the sign-off runs: the CI
-run's time, 53 minutes against its aim of 30; the duty cycle at codes above 5 at
-slow_cold_low_rc; and a comment on the buffer's input swing that a driven
-run did not confirm.
+run's time, 66 minutes against the ceiling of an hour; the duty row and the
+tune_duty_code7 row at slow_cold_low_rc in the low range, where the drawn
+buffer does not saturate; the two-channel floor margin in the low range,
+19.8 dB against 20 dB; the bank's pushing budget of 11 ppm, missed by
+0.8 ppm; the header's extracted device count; and the tool notes' word on
+the bias block, which lie outside the project.

@@ -322,6 +322,12 @@ def idd_2f0(last):
     return fourier_amplitude(last["scale"], last["idd"], 2.0 * freq, start, stop)
 
 
+def worst_duty(last, supply):
+    """Duty cycle of the clock farther from 50 percent, each crossing half the supply."""
+    duties = [duty_cycle(last["scale"], last[name], supply / 2) for name in ("clkp", "clkn")]
+    return max(duties, key=lambda duty: abs(duty - 50.0))
+
+
 def steady_figures(table, stop):
     """Figures of a steady run whose last 100 ns end at stop."""
     last = last_record(table, stop)
@@ -333,8 +339,7 @@ def steady_figures(table, stop):
     else:
         print(f"swing not settled: {1e3 * swing_early:.1f} then {1e3 * swing_late:.1f} mVpp", file=sys.stderr)
     supply = time_average(last["scale"], last["supply"])
-    duties = [duty_cycle(last["scale"], last[name], supply / 2) for name in ("clkp", "clkn")]
-    figures["duty_pct"] = max(duties, key=lambda duty: abs(duty - 50.0))
+    figures["duty_pct"] = worst_duty(last, supply)
     figures["clk_swing_pct"] = min(100.0 * np.ptp(last[name]) / supply for name in ("clkp", "clkn"))
     figures["idd_ma"] = 1e3 * time_average(last["scale"], last["idd"])
     figures["idd_2f0_ma"] = 1e3 * idd_2f0(last)
@@ -408,10 +413,8 @@ def tune_steady(folder):
         if last is None:
             continue
         pulls[code] = pull_ppm(frequency(last["scale"], last["vd"]))
-        supply = time_average(last["scale"], last["supply"])
-        duties = [duty_cycle(last["scale"], last[name], supply / 2) for name in ("clkp", "clkn")]
         figures[f"pull_code{code}_ppm"] = pulls[code]
-        figures[f"duty_code{code}_pct"] = max(duties, key=lambda duty: abs(duty - 50.0))
+        figures[f"duty_code{code}_pct"] = worst_duty(last, time_average(last["scale"], last["supply"]))
         figures[f"idd_2f0_code{code}_ma"] = 1e3 * idd_2f0(last)
         gate = max(np.max(last[name]) for name in TUNE_COLUMNS[5:])
         if code == heaviest:

@@ -52,6 +52,10 @@ let next    = 0
 * 50 ns, where the pair's own bias is still starting. That start moves the
 * pull by over 10 ppm where the swing already agrees within 1 %.
 
+* The swings of each window come from slices of the data, not from meas,
+* which would print each window's value as a figure and keep an old value
+* where it failed.
+
 * ---------------------------------------------------------------------------
 * code 0, the lightest load, then code 7, the heaviest
 * ---------------------------------------------------------------------------

@@ -50,9 +50,17 @@ xrf2_d  stage2_feedback3  stage2_in         vss         rppd          w=0.5u  l=
 * ---------------------------------------------------------------------------
 * output inverters
 * ---------------------------------------------------------------------------
-xmn3    drive1            stage2_out        vss   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=2     $ 1 um keeps the mismatch duty sigma under 1 %
-xmp3    drive1            stage2_out        vdd_stage  vdd_stage  sg13_lv_pmos  w=1.5u  l=0.13u  ng=2     $ 1.5x at L 0.13 trips with the 3x stages at L 0.2
-xmn4    drive2            drive1            vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=2     $ fanout 2
+* At slow_cold_low_rc the stages do not saturate on the extracted core
+* (stage 2 swings about 0.6 Vpp), so the first inverter works as a gain
+* stage into the second one and its wiring, and the duty cycle there follows
+* its size: 56.0, 49.5 and 46.3 % at code 4 in the low range with 1, 1.5
+* and 2 um NMOS, and 67.5 % with 2 um and a 3.5 um PMOS (steady bench,
+* extracted core, failure log entry 44). The larger inverter loads the
+* first stage through vdd_stage: its loop margin at fast_hot_high_rc is
+* 63.2, 57.9 and 52.1 deg for 1, 1.5 and 2 um.
+xmn3    drive1            stage2_out        vss   vss   sg13_lv_nmos  w=1.5u  l=0.13u  ng=2     $ 1.5 um centres the duty at slow_cold: 56 % at 1 um, 46 % at 2 um
+xmp3    drive1            stage2_out        vdd_stage  vdd_stage  sg13_lv_pmos  w=2.25u l=0.13u  ng=2     $ 1.5x at L 0.13 trips within 7 mV of the 3x stages at L 0.2, slow_cold
+xmn4    drive2            drive1            vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=2     $ fanout 1.3 from the first inverter
 xmp4    drive2            drive1            vddb  vddb  sg13_lv_pmos  w=3u    l=0.13u  ng=2     $ 1.5x for equal rise and fall
 xmn5    out               drive2            vss   vss   sg13_lv_nmos  w=2.5u  l=0.13u  ng=2     $ edges within 125 ps into 50 fF at slow_cold
 xmp5    out               drive2            vddb  vddb  sg13_lv_pmos  w=4.5u  l=0.13u  ng=2     $ 1.8x matches the rise to the fall into 50 fF

@@ -644,3 +644,40 @@ Every figure holds its budget at these corners. At 1.32 V the buffer
 saturates at slow_cold_low_rc and the duty cycle no longer follows the code,
 and the largest gate-to-channel voltage, 1.23 V in the high range, stays
 under the 1.32 V that the rest of the IP sees.
+
+These corners were run with the buffer's first output inverter at 1 um,
+before entry 44 of the failure log; of them only slow_hot_low_rc was run
+again after it (steady bench, duty cycle 47.3 and 47.5 %).
+
+8.3 Duty cycle at slow_cold_low_rc under mismatch
+-------------------------------------------------
+
+At slow_cold_low_rc the buffer's feedback stages give a gain near one at
+1.92 GHz on the extracted core, and the clock's crossing there is centred by
+the first output inverter's size rather than set by saturation (failure
+log, entry 44). The duty_mismatch row is specified at the typical corner,
+where the buffer saturates. Six samples of the same mismatch draw (seeds
+fixed by the sign-off, samples 1 to 6) were run once at slow_cold_low_rc in
+the high range with the steady bench (``signoff sim`` with ``--samples 6``,
+extracted core, header and bias block):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - First output inverter
+     - Duty cycle over 6 samples
+     - Clock swing over 6 samples
+   * - 1 um NMOS (commit 70961a8)
+     - 23.9 to 92.6 %, sigma 24 points, 6 outside 45 to 55 %
+     - 51.8 to 92.5 % of vdd
+   * - 1.5 um NMOS (this change)
+     - 35.5 to 64.9 %, sigma 10.6 points, 5 outside 45 to 55 %
+     - 86.9 to 98.0 % of vdd
+
+The larger inverter halves the spread, and the nominal rows hold at every
+corner. The buffer still fails the duty window under mismatch at this
+corner, which no row of the specification runs. It stands in the pending
+list as duty-slow-cold-mismatch. The fix is a buffer with real gain at
+1.92 GHz at slow_cold_low_rc, or a loop that corrects the duty cycle; either
+is a change of the buffer's architecture, for a later issue.

@@ -672,9 +672,8 @@ pin swing for full clock swing at about 0.41 V per pin at that corner.
        at code 4 (steady bench) moved to 46.9 %, so the crossing is as
        sensitive to the buffer's input as to the bank
 
-The row tune_duty_code7 stands in the pending list with its figure. The
-next attempt is more gain in the buffer's output inverters at slow_cold,
-whose extracted loads halve their swing at 1.9 GHz.
+The row tune_duty_code7 stood in the pending list with its figure until
+attempt 3, a larger first output inverter (entry 44).
 
 40. Pushing with the AC-coupled bank
 ====================================
@@ -726,3 +725,61 @@ its rest, loops, negres and steady runs (37 of 40 steady runs). The
 tune_steady bench was also given a limit of 60 minutes, because seven
 outside runs of it at a low priority had been stopped by the default
 30 minutes while they shared the cores.
+
+44. Duty cycle at slow_cold_low_rc: the buffer's first inverter
+===============================================================
+
+Attempt 3 of entry 39. A diagnostic deck outside the project drove both
+pins of the extracted core of commit 237c10c with ideal 1.92 GHz sources in
+antiphase at slow_cold_low_rc. It showed where the swing goes. Per pin at
+0.41 V, stage 1's input swings 0.49 Vpp, its output 0.50, stage 2's output
+0.62 and drive1 0.62, against 0.53, 0.65, 0.96 and 1.14 Vpp on the
+schematics. The first output inverter, 1 um NMOS and 1.5 um PMOS, had a
+gain of about one into the second inverter and its wiring, so drive2 did
+not reach the rail and the duty cycle ran from 69 % at 0.40 V per pin to
+50 % at 0.45 V. A third feedback stage of stage 2's size gained nothing: its
+input loaded stage 2, and its own output swung 0.5 Vpp. At 1.92 GHz and
+that corner, the L 0.2 stages give a gain near one per stage. The stages'
+trip points were not the cause. A DC sweep at slow_cold_low_rc puts
+stage 1 at 0.516 V, the first inverter at 0.523 V and the second at
+0.540 V.
+
+With ideal sources the first inverter at twice its width held the duty
+cycle at 52 to 48 % from 0.40 to 0.50 V per pin, and at three times its
+width at 45.5 to 48.6 %. With the resonator (steady and tune_steady benches,
+signoff sim on the extracted core, header and bias block, low range):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - First inverter (NMOS / PMOS, um)
+     - Duty, code 4, slow_cold_low_rc
+     - Duty, codes 0 / 7, slow_cold_low_rc
+     - Stage-1 margin, fast_hot_high_rc
+   * - 1 / 1.5 (before)
+     - 56.0 %
+     - 54.3 / 57.6 %
+     - 63.2 deg
+   * - 1.5 / 2.25 (kept)
+     - 49.5 %
+     - 48.7 / 50.2 %
+     - 57.9 deg
+   * - 2 / 3
+     - 46.3 %
+     - 45.9 / 46.7 %
+     - 52.1 deg
+   * - 2 / 3.5
+     - 67.5 %
+     - 66.2 / 68.6 %
+     - 65.2 deg
+
+The larger inverter draws more of the stages' filtered supply, which costs
+stage 1's loop margin at fast_hot_high_rc (entry 24). At 2 um that margin,
+52.1 deg, is under the plan's budget of 55 deg; 1.5 um keeps 57.9 deg. The
+last row shows how much the crossing at that corner still hangs on the
+inverters' trip points: a 17 % stronger PMOS moves the duty cycle by
+21 points, so the buffer's duty cycle at slow_cold_low_rc is centred, not
+saturated. The mismatch run of the duty_mismatch row is made at the typical
+corner only, as the specification gives it; a shorter mismatch run at
+slow_cold_low_rc is recorded in the design review, section 8.3.

@@ -58,7 +58,7 @@ xrf2_d  stage2_feedback3  stage2_in         vss         rppd          w=0.5u  l=
 * extracted core, failure log entry 44). The larger inverter loads the
 * first stage through vdd_stage: its loop margin at fast_hot_high_rc is
 * 63.2, 57.9 and 52.1 deg for 1, 1.5 and 2 um.
-xmn3    drive1            stage2_out        vss   vss   sg13_lv_nmos  w=1.5u  l=0.13u  ng=2     $ 1.5 um centres the duty at slow_cold: 56 % at 1 um, 46 % at 2 um
+xmn3    drive1            stage2_out        vss   vss   sg13_lv_nmos  w=1.5u  l=0.13u  ng=2     $ 1.5 um centres the duty at slow_cold, as above
 xmp3    drive1            stage2_out        vdd_stage  vdd_stage  sg13_lv_pmos  w=2.25u l=0.13u  ng=2     $ 1.5x at L 0.13 trips within 7 mV of the 3x stages at L 0.2, slow_cold
 xmn4    drive2            drive1            vss   vss   sg13_lv_nmos  w=2u    l=0.13u  ng=2     $ fanout 1.3 from the first inverter
 xmp4    drive2            drive1            vddb  vddb  sg13_lv_pmos  w=3u    l=0.13u  ng=2     $ 1.5x for equal rise and fall

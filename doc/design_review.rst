@@ -652,8 +652,8 @@ again after it (steady bench, duty cycle 47.3 and 47.5 %).
 8.3 Duty cycle at slow_cold_low_rc under mismatch
 -------------------------------------------------
 
-At slow_cold_low_rc the buffer's feedback stages give a gain near one at
-1.92 GHz on the extracted core, and the clock's crossing there is centred by
+At slow_cold_low_rc the buffer's feedback stages give a gain of about one
+and 1.9 at 1.92 GHz on the extracted core, and the clock's crossing there is centred by
 the first output inverter's size rather than set by saturation (failure
 log, entry 44). The duty_mismatch row is specified at the typical corner,
 where the buffer saturates. Six samples of the same mismatch draw (seeds
@@ -675,8 +675,9 @@ extracted core, header and bias block):
      - 35.5 to 64.9 %, sigma 10.6 points, 5 outside 45 to 55 %
      - 86.9 to 98.0 % of vdd
 
-The larger inverter halves the spread, and the nominal rows hold at every
-corner. The buffer still fails the duty window under mismatch at this
+The larger inverter more than halves the spread. The nominal duty rows hold
+at the corners run after the change (failure log, entry 44; slow_hot_low_rc
+above); the other corners wait for the next CI run. The buffer still fails the duty window under mismatch at this
 corner, which no row of the specification runs. It stands in the pending
 list as duty-slow-cold-mismatch. The fix is a buffer with real gain at
 1.92 GHz at slow_cold_low_rc, or a loop that corrects the duty cycle; either

@@ -739,7 +739,7 @@ gain of about one into the second inverter and its wiring, so drive2 did
 not reach the rail and the duty cycle ran from 69 % at 0.40 V per pin to
 50 % at 0.45 V. A third feedback stage of stage 2's size gained nothing: its
 input loaded stage 2, and its own output swung 0.5 Vpp. At 1.92 GHz and
-that corner, the L 0.2 stages give a gain near one per stage. The stages'
+that corner, stage 1 gives a gain near one and stage 2 about 1.9. The stages'
 trip points were not the cause. A DC sweep at slow_cold_low_rc puts
 stage 1 at 0.516 V, the first inverter at 0.523 V and the second at
 0.540 V.
@@ -757,7 +757,7 @@ signoff sim on the extracted core, header and bias block, low range):
      - Duty, code 4, slow_cold_low_rc
      - Duty, codes 0 / 7, slow_cold_low_rc
      - Stage-1 margin, fast_hot_high_rc
-   * - 1 / 1.5 (before)
+   * - 1 / 1.5 (before; CI run of commit 237c10c)
      - 56.0 %
      - 54.3 / 57.6 %
      - 63.2 deg

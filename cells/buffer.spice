@@ -31,7 +31,7 @@ xcf_sup  vdd_stage  vss                  cap_cmim                  w=50u   l=50u
 xcc1    stage1_in         in                cap_cmim                  w=4u    l=4u              $ 25 fF puts 0.6 of the pin swing on the gate, pin load 12 fF
 xmn1    stage1_out        stage1_in         vss   vss   sg13_lv_nmos  w=2u    l=0.2u   ng=2     $ L 0.2 gives 1.6x the slow_cold gm of L 0.13 per typical uA
 xmp1    stage1_out        stage1_in         vdd_stage  vdd_stage  sg13_lv_pmos  w=6u    l=0.2u   ng=2     $ 3x the NMOS puts the trip near half the stage supply
-xrf1_a  stage1_out        stage1_feedback1  vss         rppd          w=0.5u  l=10u    b=0      $ 4 legs of 10 um make 20.9 kohm, phase margin 63 deg or more
+xrf1_a  stage1_out        stage1_feedback1  vss         rppd          w=0.5u  l=10u    b=0      $ 4 legs of 10 um make 20.9 kohm, 57.9 deg margin at fast_hot_high_rc with the pins at AC ground
 xrf1_b  stage1_feedback1  stage1_feedback2  vss         rppd          w=0.5u  l=10u    b=0      $ legs spread the poly capacitance along the resistor
 xrf1_c  stage1_feedback2  stage1_feedback3  vss         rppd          w=0.5u  l=10u    b=0      $ third leg
 xrf1_d  stage1_feedback3  stage1_in         vss         rppd          w=0.5u  l=10u    b=0      $ fourth leg

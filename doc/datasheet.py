@@ -292,6 +292,27 @@ def range_text(params):
 
 DASH = "\\-"
 
+# bench conditions that a locked row's own text leaves out
+CONDITIONS = {
+    "loop_stability": "the stage loops taken with both resonator pins held at AC ground, on an ideal supply",
+    "pushing": "on an ideal supply",
+}
+
+# what a row's conditions hide in use, said after its table
+IN_USE = {
+    "loop_stability": "With the pins loaded by the pair and the resonator, as in use, the first buffer stage's "
+                      "margin at fast_hot_high_rc is close to the 45 deg limit of loop_stability.",
+}
+
+
+def description(row):
+    return ", ".join(part for part in (row.about, CONDITIONS.get(row.name, "")) if part)
+
+
+def in_use_text(rows):
+    notes = [IN_USE[row.name] for row in rows if row.name in IN_USE]
+    return [" ".join(notes), ""] if notes else []
+
 
 def lines(cells):
     """A list-table cell of several lines, one per range."""
@@ -355,8 +376,8 @@ def corner_table(title, rows, corners, table, label):
                 column.append(number(match[0]) if match else "not measured")
             cells.append(lines(column))
         text = f"``{row.name}``"
-        if row.about:
-            text += f"\n\n{row.about}"
+        if description(row):
+            text += f"\n\n{description(row)}"
         body.append([text, lines(ranges)] + cells + [limit_text(row), source_of(row, found, label)])
     return list_table(title, header, [14, 6] + [9] * len(names) + [12, 10], body)
 
@@ -383,7 +404,7 @@ def mismatch_table(title, rows, table, label):
             if len(samples) < row.samples:
                 text += f" ({len(samples)} of {row.samples} samples)"
             figures.append(text)
-        body.append([f"``{row.name}``\n\n{row.about}" if row.about else f"``{row.name}``",
+        body.append([f"``{row.name}``\n\n{description(row)}" if description(row) else f"``{row.name}``",
                      lines([range_text(combo) for combo in combos]), ", ".join(corner).replace("_", " "),
                      str(row.samples), lines(figures), limit_text(row), source_of(row, found, label)])
     return list_table(title, header, [24, 7, 9, 8, 18, 14, 12], body)
@@ -464,10 +485,12 @@ def figures_rst(run, label, corners, rows, values, reasons):
         "",
     ]
     out += corner_table("Specification rows at the five corners", spec_rows, corners, table, source)
+    out += in_use_text(spec_rows)
     if own_rows:
         out += ["4.2 Project rows", "----------------", "",
                 "The project adds the rows below, which hold at the same corners.", ""]
         out += corner_table("Project rows at the five corners", own_rows, corners, table, source)
+        out += in_use_text(own_rows)
     if sample_rows:
         out += ["4.3 Over mismatch", "-----------------", "",
                 "The mismatch rows are taken over a fixed-seed mismatch run, as given in the next table.", ""]

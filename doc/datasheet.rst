@@ -73,8 +73,12 @@ The pins of the top-level cell daubar are listed in the table below.
      - Power-down, active high. Static.
    * - range
      - input
-     - High range when high, low range (about half the core current) when
-       low. Static.
+     - High range when high. Low range when low, which lowers the set
+       current for duty-cycled sampling. At typical the core current at
+       rest is 0.544 of the high range's, and the supply current while
+       oscillating is 1.45 mA against 1.91 mA (rows range_ratio, idd_low
+       and idd_high, section 4). At the slow corners both ranges draw about
+       the same current. Static.
    * - tune0, tune1, tune2
      - input
      - Tuning code, tune0 the least significant bit. A high bit adds
@@ -178,6 +182,11 @@ These values give a series resonance fs of 1.878 GHz, an unloaded Q of
 1,000, and a parallel resonance 27,132 ppm above fs. The pair oscillates
 between the two.
 
+The clock and duty figures of section 4 hold for this resonator, whose Rm
+is 1.54 ohm. A lossier resonator costs the clock first, at
+slow_cold_low_rc. With Rm doubled there, the pair keeps oscillating in the
+high range, but both clocks stay high and give no edge.
+
 4. Electrical characteristics
 =============================
 
@@ -222,9 +231,10 @@ by the bench's own measurement and is given for information.
 .. figure:: pull_supply.png
    :alt: Pull against supply at the typical corner
 
-   Pull against supply at the typical corner in both ranges. The end points
-   come from the push bench and the middle point from the steady bench at
-   the corner's own supply. From the |run| (|source|).
+   Pull against supply at the typical corner in both ranges, on an ideal
+   supply. The end points come from the push bench and the middle point
+   from the steady bench at the corner's own supply. From the |run|
+   (|source|).
 
 .. figure:: negres_frequency.png
    :alt: Negative resistance seen by the motional branch against frequency
@@ -284,24 +294,23 @@ The next table gives the bank's main figures at typical. They come from the
      - 1.005
      - 1.026
    * - Duty cycle at code 0 and code 7
-     - 49.2 % and 49.2 %
-     - 49.1 % and 49.1 %
+     - 49.4 % and 49.3 %
+     - 49.3 % and 49.3 %
    * - Largest gate-to-channel voltage, code 7
      - 0.96 V
      - 1.10 V
    * - Supply current at 2 f0 at code 0 and code 7
-     - 0.083 mA and 0.080 mA
-     - 0.132 mA and 0.129 mA
+     - 0.082 mA and 0.079 mA
+     - 0.131 mA and 0.127 mA
 
 The steps are 0.89 to 1.18 of the mean step at every corner, because each
 gate resistor's own capacitance and the gate tracks' wiring weigh more on
-the smaller bits. At slow_cold_low_rc in the low range the duty cycle reads
-54.3 % at code 0 and 57.6 % at code 7 on the extracted blocks, against
-48.8 % at both codes on the schematics. The bank stays linear there (range
-ratio 1.005), but the drawn buffer does not saturate at that corner, so the
-clock's crossing follows the pin swing, which the bank's load lowers. The
-row tune_duty_code7 is therefore an open item (section 10). The gate
-network's loss is at most 0.056 ohm in series with the motional branch and
+the smaller bits. At slow_cold_low_rc the duty cycle reads 48.7 % at code 0
+and 50.2 % at code 7 in the low range, and 46.7 % and 47.4 % in the high
+range (tune_steady bench of the |run|). The bank stays linear there (range
+ratio 1.005 and 1.006). The buffer does not saturate at that corner, so
+under mismatch its duty cycle spreads outside 45 to 55 % (section 10). The
+gate network's loss is at most 0.056 ohm in series with the motional branch and
 its noise at most 1.9 percent of the pair's (design review, section 8.1).
 
 .. figure:: tune_codes.png
@@ -376,28 +385,34 @@ so that each channel's pins sit on an ideal supply and ground. What that
 floor run reads is the error of the method, which must lie at least 20 dB
 below the coupled figure.
 
+The crossings are those of the resonator pins, not of the clocks. At
+slow_cold_low_rc, with the sensing Rm doubled, the sensing channel's clocks
+fail in the high range (section 3), while the lock range is still read from
+the resonator.
+
 The coupling rows run at typical in both ranges and at slow_cold_low_rc,
 where the supply transfer at 2 f0 is largest. The supply bench gives that
 transfer at every corner in .ac, from a 0.2 mA current at 2 f0 drawn by one
 channel through the package model to the ripple between the other
 channel's VDDI and VSS. 0.2 mA is at least the largest 2 f0 supply current
-of one channel, 0.196 mA at slow_cold_low_rc in the high range. A MIM
+of one channel, 0.187 mA at code 0 at slow_cold_low_rc in the high range
+(tune_steady bench of the |run|). A MIM
 capacitor of 3.8 pF from VDD to VSS in each header keeps that current on the
 die.
 
 .. include:: datasheet_dual.rst
 
-At typical the channels lock below 0.37 ppm in the low range and 0.50 ppm
-in the high range. The floor runs read 19.8 and 26.9 dB lower, so in the
-low range the floor misses its 20 dB by 0.2 dB and the 0.37 ppm stands as a
+At typical the channels lock below 0.36 ppm in the low range and 0.49 ppm
+in the high range. The floor runs read 19.7 and 26.9 dB lower, so in the
+low range the floor misses its 20 dB by 0.3 dB and the 0.36 ppm stands as a
 bound (section 10). At slow_cold_low_rc, where the pass device is fully on
-and VDDI follows the rails, the lock range is 2.04 and 3.73 ppm, under the
+and VDDI follows the rails, the lock range is 2.01 and 3.64 ppm, under the
 9 ppm limit but above the aim of 1 ppm; in the CI run of commit eb5f0b4 the
 terms at twice the beat carried most of it there, which is the other
 channel's 2 f0 supply current mixed down by the pair. The 2 f0 ripple is at
 most 0.59 mV, at that corner in the high range. These figures come from the
-two-channel configuration of the CI sign-off run of commit 237c10c, on the
-extracted dual cell, headers and bias blocks.
+two-channel configuration of the |run|, on the extracted dual cell, headers
+and bias blocks.
 
 .. figure:: coupling_residuals.png
    :alt: Zero-crossing residuals of each channel with the fitted beat
@@ -413,8 +428,8 @@ extracted dual cell, headers and bias blocks.
 The channels share no device, so their mismatch is independent, and the
 sigma of the difference is sqrt(2) times the single channel's pull_sigma.
 With the pull_sigma of 4.6 ppm over 30 samples at typical in the high range
-(CI sign-off run of commit 237c10c, extracted core, header and bias block),
-the difference has a sigma of 6.5 ppm. No two-channel .ac mismatch row is kept, because the
+(|run|, extracted core, header and bias block), the difference has a sigma
+of 6.5 ppm. No two-channel .ac mismatch row is kept, because the
 small-signal pull follows each channel's own Gside and would read several
 times the oscillating spread.
 
@@ -423,9 +438,9 @@ extracted dual cell at typical with both channels at code 4 (row
 offset_same). The offset of R at code 3 from S at code 4 (rows
 offset_step_low and offset_step_high) is held within 20 percent of its
 typical figure at every corner. The two-channel supply current is twice the
-single channel's, 3.79 mA in the high range and 2.89 mA in the low range
-at typical and 1.2 V (idd_high and idd_low of the same run). The specification's supply-current
-rows bind one channel.
+single channel's, 3.81 mA in the high range and 2.91 mA in the low range
+at typical and 1.2 V (idd_high and idd_low of the same run). The
+specification's supply-current rows bind one channel.
 
 7. Start-up and power-down
 ==========================
@@ -533,8 +548,8 @@ at both ends, its PMOS mirror likewise, the reference resistor as six rppd
 legs of Rb's width and orientation, and the start-up devices apart from the
 matched rows.
 
-The figures of the drawn cells in the next table come from the CI sign-off
-run of commit 237c10c (the core, header and bias configurations).
+The figures of the drawn cells in the next table come from the |run| (the
+core, header and bias configurations).
 
 .. list-table:: Drawn cells
    :header-rows: 1
@@ -573,7 +588,7 @@ listed with its layout, and no measurably longer for the bias block
    The drawn core cell, with the pair in the centre, one buffer on each
    side and the tuning bank along the bottom, its coupling capacitors and
    gate resistors lowest, drawn by ``make layout-png`` from the layout of
-   commit 237c10c.
+   commit 1b9142f.
 
 .. figure:: header_layout.png
    :alt: Drawn header cell
@@ -581,7 +596,7 @@ listed with its layout, and no measurably longer for the bias block
    The drawn header, with the pass device and switches on the left, the
    replica and error amplifier below them and the decoupling capacitors to
    the right, drawn by ``make layout-png`` from the layout of commit
-   237c10c.
+   1b9142f.
 
 .. figure:: bias_layout.png
    :alt: Drawn bias block
@@ -589,7 +604,7 @@ listed with its layout, and no measurably longer for the bias block
    The drawn bias block, with the reference resistor's legs on the left,
    the matched rows with their dummies in the middle and the start-up group
    to the right, drawn by ``make layout-png`` from the layout of commit
-   237c10c.
+   1b9142f.
 
 The two-channel cell daubar_dual_core places two instances of the drawn core
 in the same orientation, S below R, so that a gradient or an orientation
@@ -601,7 +616,7 @@ Each channel's clock outputs leave on Metal4 towards the side edges, away
 from the other channel's resonator pins. Each channel's bias block and
 header are the drawn leaf cells, joined to the dual cell with estimated
 wire loads. The figures of the dual cell in the next table come from the
-two-channel configuration of the CI sign-off run of commit 237c10c.
+two-channel configuration of the |run|.
 
 .. list-table:: Drawn two-channel cell
    :header-rows: 1
@@ -630,7 +645,7 @@ vddi_r shorted.
    :alt: Drawn two-channel cell
 
    The drawn two-channel cell, S below and R above the guard and its wall,
-   drawn by ``make layout-png`` from the layout of commit 237c10c.
+   drawn by ``make layout-png`` from the layout of commit 1b9142f.
 
 10. Open items
 ==============
@@ -645,21 +660,24 @@ No release is cut while one of them stands.
    * - Item
      - Reason
    * - CI time
-     - The CI run of commit 237c10c took 66 minutes on 8 cores, over the
-       ceiling of an hour. The 40 steady runs of the single channel, the
-       mismatch samples among them, took 19,164 s in all and the two
-       coupling runs at typical 2,560 and 2,678 s each.
-   * - duty cycle at slow_cold_low_rc
-     - In the low range the duty cycle reads 56.0 percent at code 4 (row
-       duty) and 57.6 percent at code 7 (row tune_duty_code7), outside 45
-       to 55 percent, because the drawn buffer does not saturate at that
-       corner (section 5).
+     - The |run| took 58 minutes on 8 cores, over the budget of 45 minutes.
+       From the run folders' file dates, the 40 steady runs of the single
+       channel, the mismatch samples among them, took 16,774 s in all and
+       the two coupling runs at typical 2,320 and 2,306 s each.
+   * - duty cycle at slow_cold_low_rc under mismatch
+     - The nominal duty cycle holds at that corner, but the buffer does not
+       saturate there, so its crossing follows mismatch. Six mismatch
+       samples in the high range read 35.5 to 64.9 percent, five of them
+       outside 45 to 55 percent, and one clock swings only 86.9 percent of
+       vdd (steady bench, signoff sim of commit 1840fc5, whose circuit is
+       the current one). The row duty_mismatch is specified at typical only,
+       where it holds.
    * - lock-range floor
-     - In the low range at typical the floor run lies 19.8 dB below the lock
-       range, against 20 dB, so the 0.37 ppm stands as a bound (section 6.1).
+     - In the low range at typical the floor run lies 19.7 dB below the lock
+       range, against 20 dB, so the 0.36 ppm stands as a bound (section 6.1).
    * - pushing with the bank
-     - 11.8 ppm in the low range at typical against the bank's budget of
-       11 ppm; the bank adds at most 0.5 ppm of it.
+     - 11.9 ppm in the low range at typical, on an ideal supply, against the
+       bank's budget of 11 ppm. The bank adds at most 0.5 ppm of it.
    * - header devices
      - The drawn header extracts 43 devices more than its schematic, against
        about 30 planned, because wider fingers lose current in the kit's

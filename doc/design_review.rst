@@ -464,12 +464,13 @@ the fix of R25 settles. The specification's supply-current rows bind one
 channel, and the current of two channels is reported beside them.
 
 8. Findings on the bank's linearity and the drawn leaves
-=======================================================
+========================================================
 
 The rebuilt tuning bank and the drawing of the bias block and the header
 were reviewed in the same way before either was built. R27 to R30 belong to
 the bank and R31 to the drawn leaves. All five are built, and the last
-column names the rows and runs that cover each finding.
+column names the rows and runs that cover each finding. R32 was found on
+the built design and changes the documents only.
 
 .. list-table::
    :header-rows: 1
@@ -534,6 +535,12 @@ column names the rows and runs that cover each finding.
        run was timed before and after each leaf was listed.
      - rows start and range_ratio on the extracted header and bias block;
        the CI time (failure log, entries 33 and 34)
+   * - R32
+     - Figures taken at rest, with the pins at AC ground, on an ideal supply
+       or with the bench Rm were given as if in use.
+     - misleads power and clock budgets
+     - Each figure names its conditions.
+     - datasheet sections 2 to 6
 
 8.1 Trial of the AC-coupled unit
 --------------------------------
@@ -671,14 +678,15 @@ extracted core, header and bias block):
    * - 1 um NMOS (commit 70961a8)
      - 23.9 to 92.6 %, sigma 24 points, 6 outside 45 to 55 %
      - 51.8 to 92.5 % of vdd
-   * - 1.5 um NMOS (this change)
+   * - 1.5 um NMOS (commit 1840fc5)
      - 35.5 to 64.9 %, sigma 10.6 points, 5 outside 45 to 55 %
      - 86.9 to 98.0 % of vdd
 
 The larger inverter more than halves the spread. The nominal duty rows hold
-at the corners run after the change (failure log, entry 44; slow_hot_low_rc
-above); the other corners wait for the next CI run. The buffer still fails the duty window under mismatch at this
-corner, which no row of the specification runs. It stands in the pending
-list as duty-slow-cold-mismatch. The fix is a buffer with real gain at
+in the CI sign-off run of commit 1b9142f: 47.1 to 50.2 % at code 4 over the
+five corners, and 46.7 to 50.2 % at codes 0 and 7 at typical and
+slow_cold_low_rc. The buffer still fails the duty window under mismatch at
+this corner, which no row of the specification runs. It stands in the
+pending list as duty-slow-cold-mismatch. The fix is a buffer with real gain at
 1.92 GHz at slow_cold_low_rc, or a loop that corrects the duty cycle; either
 is a change of the buffer's architecture, for a later issue.

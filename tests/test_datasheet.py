@@ -89,6 +89,14 @@ def test_figures_are_placed_and_nothing_is_invented():
     assert "47.6 to 48.9 (2 of 30 samples)" in table_row(text, "duty_mismatch")
 
 
+def test_bench_conditions_follow_the_locked_rows():
+    text = tables()
+    assert "buffer stages, the stage loops taken with both resonator pins held at AC ground, on an ideal supply" in table_row(text, "loop_stability")
+    assert "1.08 to 1.32 V, on an ideal supply" in table_row(text, "pushing")
+    table = text.index(".. list-table:: Specification rows")
+    assert table < text.index("as in use, the first buffer stage's margin") < text.index("4.2 Project rows")
+
+
 def test_unmeasured_rows_give_the_run_reason():
     text = tables()
     assert "``model_pull``: there is no [[bench]] named model yet (pending: the model is not built yet)" in text

@@ -80,7 +80,7 @@ The pins of the top level are given in the next table.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | pd | input | power-down, active high |
-| range | input | high range when high, low range (about half the core current) when low |
+| range | input | high range when high, low range when low, which lowers the set current for duty-cycled sampling. At typical the core current at rest is 0.544 of the high range's, and the supply current while oscillating is 1.45 mA against 1.91 mA (section 2). At the slow corners both ranges draw about the same current. |
 | tune0, tune1, tune2 | input | tuning code, tune0 the least significant bit; a high bit adds load and lowers the frequency, so code 7 pulls least; static, default 4 in every bench |
 | res_p, res_n | analog | resonator terminals |
 | clk_p, clk_n | output | buffered clocks, each into 50 fF |
@@ -99,53 +99,66 @@ what the pins of the same name do on daubar.
 ## 2. Results
 
 Every figure below comes from the sign-off run that .ci/run made of commit
-237c10c on a clean clone with an empty HOME on 2026-12-24 (`make test`,
-verdict SIGNOFF PASS for signoff/core.toml, signoff/header.toml and
-signoff/bias.toml, SIGNOFF OPEN for signoff/daubar.toml and
-signoff/dual.toml), unless its row names another run. In every row the core,
-the header and the bias block are extracted from their layouts (capacitance
-only), and only the wires between the three cells keep estimated loads.
-Every row holds at the default code 4. The model's rows come from the model,
-whose parameters are measured on the same netlists. Where a row covers every
-corner, its worst case is given with the corner and range where it occurs.
-Three rows are missed and stand in the pending list (section 5).
+1b9142f on a clean clone with an empty HOME on 2026-12-25 (`make test`,
+verdict SIGNOFF PASS for signoff/core.toml, signoff/header.toml,
+signoff/bias.toml and signoff/daubar.toml, SIGNOFF OPEN for
+signoff/dual.toml), unless its row names another run. In every row the
+core, the header and the bias block are extracted from their layouts
+(capacitance only), and only the wires between the three cells keep
+estimated loads. Every row holds at the default code 4. The model's rows
+come from the model, whose parameters are measured on the same netlists.
+Where a row covers every corner, its worst case is given with the corner
+and range where it occurs. One row, the two-channel floor margin, is missed
+and stands in the pending list (section 5).
 
 | Row | Figure | Where | Limit | Status |
 |---|---|---|---|---|
 | swing | 990 mVpp worst settled; 1,387 and 1,655 mVpp at typical | fast_hot_high_rc, low range | at least 400 mVpp | met |
-| pull_typical | 21,589 and 21,606 ppm | typical | 20,000 to 27,132 ppm | met |
-| clock | 94.2 % of vdd | slow_cold_low_rc, low range | at least 90 % | met |
-| duty | 56.0 % worst; 49.2 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | missed, pending |
+| pull_typical | 21,589 and 21,605 ppm | typical | 20,000 to 27,132 ppm | met |
+| clock | 97.0 % of vdd | slow_hot_low_rc, low range | at least 90 % | met |
+| duty | 47.1 % worst; 49.4 % and 49.3 % at typical | slow_cold_low_rc, high range | 45 to 55 % | met |
 | no_latch (split_mv) | 1.80 mV | slow_cold_low_rc, low range | at most 100 mV | met |
 | rest_on_resonator | 21,104 to 21,773 ppm | every corner | 0 to 27,132 ppm | met |
 | start_growth | 10.6 dB | fast_hot_high_rc, low range | at least 0 dB | met |
 | negres_low | 4.23 ohm; 4.76 ohm at typical | fast_hot_high_rc | at least 3.9 ohm | met |
 | latch_margin | 1.97 dB | fast_cold_high_rc, high range | at least 0 dB | met |
-| loop_stability | 63.2 deg | fast_hot_high_rc, low range | at least 45 deg | met |
+| loop_stability | 57.9 deg, buffer stage 1, with both resonator pins held at AC ground on an ideal supply | fast_hot_high_rc, both ranges | at least 45 deg | met |
 | pull_sigma | 4.6 ppm over 30 samples | typical, high range | at most 80 ppm | met |
-| duty_mismatch | 47.8 to 49.8 % over 30 samples | typical, high range | 45 to 55 % | met |
-| pushing | 11.8 ppm (low range), 0.5 ppm (high range) | typical | at most 200 ppm | met |
-| idd_high | 1.90 mA | typical, 1.2 V | at most 3.0 mA | met |
-| idd_low | 1.44 mA | typical, 1.2 V | at most 2.2 mA | met |
+| duty_mismatch | 48.0 to 49.8 % over 30 samples | typical, high range | 45 to 55 % | met |
+| pushing | 11.9 ppm (low range), 0.5 ppm (high range), on an ideal supply | typical | at most 200 ppm | met |
+| idd_high | 1.91 mA | typical, 1.2 V | at most 3.0 mA | met |
+| idd_low | 1.45 mA | typical, 1.2 V | at most 2.2 mA | met |
 | idd_powerdown | 0.96 uA | fast_hot_high_rc | at most 2.0 uA | met |
 | model_pull | 0.93 % (low range), 0.95 % (high range) | typical | at most 2 % | met |
 | phase_noise (stretch) | -129.6 dBc/Hz at 100 kHz, an estimate from .noise | typical, high range | at most -120 dBc/Hz | met |
 | negres_high (own row) | 4.91 ohm | slow_hot_low_rc | at least 3.9 ohm | met |
 | start (own row) | 17.8 ns | slow_cold_low_rc | at most 20 ns | met |
-| range_ratio (own row) | 0.544 | typical | at most 0.55 | met |
+| range_ratio (own row) | 0.544, core current at rest | typical | at most 0.55 | met |
 | buffer_quiet (own row) | 0 clock edges | every corner | none | met |
 | tune_range (own row) | 584 ppm; 623 and 622 ppm at typical | slow_hot_low_rc, low range | at least 540 ppm | met |
 | tune_step_min, tune_step_max (own rows) | 0.886 and 1.184 of the mean step | slow_cold_low_rc and slow_hot_low_rc, low range | 0.5 to 1.5 | met |
-| negres_code7 (own row) | 4.14 ohm | fast_hot_high_rc | at least 3.9 ohm | met |
+| negres_code7 (own row) | 4.13 ohm | fast_hot_high_rc | at least 3.9 ohm | met |
 | tune_range_steady (own row) | 605 ppm; 626 and 639 ppm at typical | slow_cold_low_rc, low range | at least 420 ppm | met |
 | tune_pull_code0, tune_pull_code7 (own rows) | 21,960 and 21,334 ppm (low range), 21,984 and 21,345 ppm (high range) | typical | 20,000 to 27,132 ppm | met |
-| tune_duty_code0 (own row) | 54.3 %; 49.2 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | met |
-| tune_duty_code7 (own row) | 57.6 %; 49.2 % and 49.1 % at typical | slow_cold_low_rc, low range | 45 to 55 % | missed, pending |
+| tune_duty_code0 (own row) | 46.7 %; 49.4 % and 49.3 % at typical | slow_cold_low_rc, high range | 45 to 55 % | met |
+| tune_duty_code7 (own row) | 47.4 %; 49.3 % and 49.3 % at typical | slow_cold_low_rc, high range | 45 to 55 % | met |
 | tune_range_ratio (own row) | 1.005 to 1.026 of the .ac range | typical and slow_cold_low_rc | at least 0.90 | met |
 | tune_gate_peak (own row) | 1.10 V | typical, high range | at most 1.32 V | met |
 | core: DRC, LVS, negres_low extracted | clean, 118 devices and 13 ports match, 4.23 ohm | fast_hot_high_rc | zero errors, match, 3.9 ohm | met |
 | header: DRC, LVS, regulator_stability | clean, 23 devices and 6 ports match, 63.3 deg | fast_cold_high_rc, low range | zero errors, match, 45 deg | met |
 | bias: DRC, LVS, start | clean, 20 devices and 5 ports match, 17.8 ns | slow_cold_low_rc | zero errors, match, 20 ns | met |
+
+With the resonator pins loaded by the pair and the resonator, as in use,
+the first buffer stage's margin at fast_hot_high_rc is close to the 45 deg
+limit of loop_stability. The duty cycle is 47.1 to 50.2 % over the five
+corners in both ranges. At slow_cold_low_rc in the low range it is 49.5 %
+at code 4, 48.7 % at code 0 and 50.2 % at code 7. Under mismatch at that
+corner it spreads outside 45 to 55 %, which the pending list records as
+duty-slow-cold-mismatch (section 5). The supply current while oscillating
+is 1.17 mA in the low range against 1.24 mA in the high range at
+slow_cold_low_rc, and 1.44 against 1.59 mA at slow_hot_low_rc (steady
+bench), because the pass device is at or near dropout there in both
+ranges.
 
 The two-channel configuration (signoff/dual.toml) holds the rows in the next
 table on the extracted dual cell, header and bias block of each channel.
@@ -153,40 +166,40 @@ Its figures come from the same CI run.
 
 | Row | Figure | Where | Limit | Status |
 |---|---|---|---|---|
-| lock_range (own row) | 0.37 ppm (low range, a bound, see lock_range_floor), 0.50 ppm (high range) | typical | at most 9 ppm | met |
-| lock_range_worst (own row) | 2.04 ppm (low range), 3.73 ppm (high range) | slow_cold_low_rc | at most 9 ppm | met |
-| lock_range_floor (own row) | 19.8 dB (low range), 26.9 dB (high range) | typical | at least 20 dB | missed in the low range, pending |
+| lock_range (own row) | 0.36 ppm (low range, a bound, see lock_range_floor), 0.49 ppm (high range) | typical | at most 9 ppm | met |
+| lock_range_worst (own row) | 2.01 ppm (low range), 3.64 ppm (high range) | slow_cold_low_rc | at most 9 ppm | met |
+| lock_range_floor (own row) | 19.7 dB (low range), 26.9 dB (high range) | typical | at least 20 dB | missed in the low range, pending |
 | ripple_2f0 (own row) | 0.59 mV | slow_cold_low_rc, high range | at most 1.6 mV | met |
 | offset_same (own row) | 0.17 ppm (low range), 0.16 ppm (high range) | typical | at most 2 ppm | met |
 | offset_step_low (own row) | 98.9 to 109.4 ppm; 104.4 ppm at typical | every corner | 83.3 to 125.0 ppm | met |
-| offset_step_high (own row) | 99.2 to 108.2 ppm; 104.0 ppm at typical | every corner | 83.1 to 124.7 ppm | met |
+| offset_step_high (own row) | 99.2 to 108.2 ppm; 104.1 ppm at typical | every corner | 83.1 to 124.7 ppm | met |
 | dual cell: DRC, LVS | clean, 236 devices and 25 ports match | | zero errors, match | met |
 
 The lock range is K_S + K_R, each channel's one-sided lock range taken from
-the phase modulation of its zero crossings at the beat with the other
-channel, with the sensing resonator's Rm doubled and both channels fed
-through a package of 1.5 nH and 0.3 ohm in each of VDD and VSS. Its floor,
-the same deck with each channel on its own supply, reads 0.038 ppm in the
-low range, 19.8 dB below the figure, so the 0.37 ppm stands as a bound
-there. The channels share no device, so the sigma of the difference is
-sqrt(2) times pull_sigma, 6.5 ppm from the 4.6 ppm of pull_sigma.
+the phase modulation of its resonator's zero crossings at the beat with the
+other channel, with the sensing resonator's Rm doubled and both channels fed
+through a package of 1.5 nH and 0.3 ohm in each of VDD and VSS. At
+slow_cold_low_rc, with the sensing Rm doubled, the sensing channel's clocks
+fail in the high range (both stay high while the pair keeps oscillating),
+so the lock range there is read from the resonator alone. Its floor, the
+same deck with each channel on its own supply, reads 0.038 ppm in the low
+range, 19.7 dB below the figure, so the 0.36 ppm stands as a bound there.
+The channels share no device, so the sigma of the difference is sqrt(2)
+times pull_sigma, 6.5 ppm from the 4.6 ppm of pull_sigma.
 
 The tuning bank's units are AC-coupled: each bit couples each pin through a
 MIM capacitor onto a gate node held at 0.8 VDDI. In large signal the range
 is 1.005 to 1.026 of the .ac range at typical and slow_cold_low_rc, against
 0.82 and 0.85 for the first bank, and an on varactor's gate comes within
 1.10 V of its channel at most (1.23 V at 1.32 V supply, design review,
-section 8.2). At typical the duty cycle is 49.2 % at codes 0 and 7. At
-slow_cold_low_rc in the low range it reads 54.3 % at code 0, 56.0 % at
-code 4 and 57.6 % at code 7 on the extracted blocks, where the schematics
-give 48.8 % at both codes: the drawn buffer does not saturate at that
-corner, so the clock's crossing follows the pin swing, which the bank's load
-lowers (failure log, entry 39). Pushing in the low range is 11.8 ppm,
-against 16.0 ppm with the first bank and the bank's budget of 11 ppm; the
-bank adds at most 0.5 ppm of it (failure log, entry 40). The supply current
-at 2 f0 is 0.083 and 0.080 mA at codes 0 and 7 at typical in the low range.
-The drawn core measures 203.0 by 104.7 um (21,248 um2), the header 13,035
-um2 and the bias block 1,096 um2, and the dual cell 44,932 um2.
+section 8.2). At typical the duty cycle is 49.3 to 49.4 % at codes 0 and
+7, and at slow_cold_low_rc 46.7 to 50.2 %. Pushing in the low range is
+11.9 ppm on an ideal supply, against 16.0 ppm with the first bank and the
+bank's budget of 11 ppm; the bank adds at most 0.5 ppm of it (failure log,
+entry 40). The supply current at 2 f0 is 0.082 and 0.079 mA at codes 0 and
+7 at typical in the low range. The drawn core measures 203.0 by 104.7 um
+(21,248 um2), the header 13,035 um2 and the bias block 1,096 um2, and the
+dual cell 44,932 um2.
 
 The planted faults are caught: Rb drawn ten times too long fails
 latch_margin, Cc drawn at half its area fails negres_low, two of tune2's
@@ -195,12 +208,14 @@ capacitors returned to their own sides fail LVS of the core, the two
 channels' VDDI joined by a strap fail LVS of the dual cell, and the header's
 replica PMOS drawn with one finger fewer fails LVS of the header.
 
-The whole CI run, installation included, took 66 minutes (3,984 s,
-29,079 CPU-seconds) on 8 cores, over the ceiling of an hour. The five
-configurations run at once; the 40 steady runs took 19,164 s in all, the
-two coupling runs 2,560 and 2,678 s, the ten rest runs 4,524 s and the two
-pulling runs 1,363 and 1,387 s (times from the run folders' file dates,
-while the runs shared the cores).
+This CI run, installation included, took 58 minutes (3,472 s) on 8 cores,
+over the budget of 45 minutes and the aim of 30. Its CPU-seconds were not
+recorded. The five configurations run at once. From the run folders' file
+dates, while the runs shared the cores, the 40 steady runs took 16,774 s in
+all, the two coupling runs 2,320 and 2,306 s, the ten rest runs 3,992 s,
+the four tune_steady runs 2,219 s and the two pulling runs 1,150 and
+1,131 s. The CI run of commit 237c10c took 29,079 CPU-seconds, over the
+budget of 20,000.
 
 ## 3. Use
 
@@ -226,7 +241,7 @@ datasheet's plots and regenerates its figure tables (doc/datasheet_figures.rst
 doc/datasheet_model.rst and doc/datasheet_dual.rst) from the sign-off runs in
 build/signoff/daubar and build/signoff/dual, named by RUN; it installs
 matplotlib where it is missing. The committed plots and tables come from the CI sign-off run of
-commit 237c10c.
+commit 1b9142f.
 
 The model runs as the model bench of the sign-off (`signoff sim
 signoff/daubar.toml model --corner typical --samples 0`), which simulates the
@@ -266,9 +281,9 @@ of this repository.
 
 What is not met or not built yet stands in signoff/pending, one row each
 with its reason, and `make test` prints it after the sign-off runs: the CI
-run's time, 66 minutes against the ceiling of an hour; the duty row and the
-tune_duty_code7 row at slow_cold_low_rc in the low range, where the drawn
-buffer does not saturate; the two-channel floor margin in the low range,
-19.8 dB against 20 dB; the bank's pushing budget of 11 ppm, missed by
-0.8 ppm; the header's extracted device count; and the tool notes' word on
-the bias block, which lie outside the project.
+run's time, 58 minutes against the budget of 45; the duty cycle at
+slow_cold_low_rc under mismatch, where the buffer does not saturate; the
+two-channel floor margin in the low range, 19.7 dB against 20 dB; the
+bank's pushing budget of 11 ppm, missed by 0.9 ppm; the header's extracted
+device count; and the tool notes' word on the bias block, which lie outside
+the project.

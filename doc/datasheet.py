@@ -42,13 +42,20 @@ class DatasheetError(Exception):
 # ---------------------------------------------------------------------------
 # configuration
 # ---------------------------------------------------------------------------
+# bench conditions that a locked row's own text leaves out
+CONDITIONS = {
+    "loop_stability": "the stage loops taken with both resonator pins held at AC ground, on an ideal supply",
+    "pushing": "on an ideal supply",
+}
+
+
 class SpecRow:
     def __init__(self, entry, locked):
         self.name = entry["name"]
         self.figure = entry["figure"]
         self.bench = self.figure.split(".")[0]
         self.unit = entry.get("unit", "")
-        self.about = entry.get("about", "")
+        self.about = ", ".join(part for part in (entry.get("about", ""), CONDITIONS.get(self.name, "")) if part)
         self.minimum = entry.get("min")
         self.maximum = entry.get("max")
         self.stretch = entry.get("stretch", False)
@@ -292,21 +299,11 @@ def range_text(params):
 
 DASH = "\\-"
 
-# bench conditions that a locked row's own text leaves out
-CONDITIONS = {
-    "loop_stability": "the stage loops taken with both resonator pins held at AC ground, on an ideal supply",
-    "pushing": "on an ideal supply",
-}
-
 # what a row's conditions hide in use, said after its table
 IN_USE = {
     "loop_stability": "With the pins loaded by the pair and the resonator, as in use, the first buffer stage's "
                       "margin at fast_hot_high_rc is close to the 45 deg limit of loop_stability.",
 }
-
-
-def description(row):
-    return ", ".join(part for part in (row.about, CONDITIONS.get(row.name, "")) if part)
 
 
 def in_use_text(rows):
@@ -376,8 +373,8 @@ def corner_table(title, rows, corners, table, label):
                 column.append(number(match[0]) if match else "not measured")
             cells.append(lines(column))
         text = f"``{row.name}``"
-        if description(row):
-            text += f"\n\n{description(row)}"
+        if row.about:
+            text += f"\n\n{row.about}"
         body.append([text, lines(ranges)] + cells + [limit_text(row), source_of(row, found, label)])
     return list_table(title, header, [14, 6] + [9] * len(names) + [12, 10], body)
 
@@ -404,7 +401,7 @@ def mismatch_table(title, rows, table, label):
             if len(samples) < row.samples:
                 text += f" ({len(samples)} of {row.samples} samples)"
             figures.append(text)
-        body.append([f"``{row.name}``\n\n{description(row)}" if description(row) else f"``{row.name}``",
+        body.append([f"``{row.name}``\n\n{row.about}" if row.about else f"``{row.name}``",
                      lines([range_text(combo) for combo in combos]), ", ".join(corner).replace("_", " "),
                      str(row.samples), lines(figures), limit_text(row), source_of(row, found, label)])
     return list_table(title, header, [24, 7, 9, 8, 18, 14, 12], body)
